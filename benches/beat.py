@@ -1,0 +1,72 @@
+"""Beat bench: four consecutive counts with ring noise injected, sized from .noise."""
+
+import math
+import os
+
+import drive
+import measure
+
+
+SAVED = ["en", "q", "ref_clk", "valid"] + [f"c{bit}" for bit in range(8)]
+SAMPLE = 20e-12
+LIGHT_NODES = ["xdut.s1", "xdut.s2", "xdut.s3", "xdut.s4", "dut_ring_tap",
+               "xdut.s6", "xdut.s7", "xdut.s8", "xdut.s9", "xdut.s10"]
+
+
+def noise_density(node):
+    """Input-referred current noise at a ring node, A^2/Hz, with the ring at its switching point."""
+    name = node.replace(".", "_")
+    control = f"""
+iprobe_{name} 0 xcore.{node} dc 0 ac 1
+.control
+alter @ven_dut[pulse] = [ $&vsup $&vsup 1n 100p 100p 1 2 ]
+alter @ven_ref[pulse] = [ 0 0 1n 100p 100p 1 2 ]
+noise v(xcore.{node}) iprobe_{name} dec 10 1e8 1e10
+setplot noise1
+let density = mean(inoise_spectrum^2)
+echo "density_{name} = $&density"
+.endc
+"""
+    log = drive.run(f"noise_{name}", drive.compose("kinbeat ring noise", ["benches/include/core_fixture.sp"], control))
+    return measure.log_value(log, f"density_{name}")
+
+
+def injections(heavy, light):
+    """Seeded gaussian currents into every stage of both rings of the macro."""
+    lines = []
+    for ring in ("dut", "ref"):
+        nodes = [(f"{ring}_n0", heavy)] + [(node.replace("dut", ring), light) for node in LIGHT_NODES]
+        for node, density in nodes:
+            sigma = math.sqrt(density / (2 * SAMPLE))
+            name = node.replace(".", "_")
+            lines.append(f"inoise_{name} 0 xmacro.xcore.{node} dc 0 trrandom(2 {SAMPLE} 0 {sigma:.6g} 0)")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    supply = float(measure.environment("SIGNOFF_VDD"))
+    logic_level = float(measure.environment("SIGNOFF_DVDD")) / 2
+    heavy = noise_density("dut_n0")
+    light = noise_density("xdut.s3")
+    code, offset, ref_period, _ = drive.search(1)
+
+    folder = measure.environment("SIGNOFF_DIR")
+    sources = os.path.join(folder, "noise_sources.sp")
+    with open(sources, "w") as handle:
+        handle.write(injections(heavy, light))
+    run_time = 40e-9 + (5.6 * 100 / abs(offset) + 40) * ref_period
+    data = drive.coupled("beat", code, supply, run_time, SAVED, extra_fixtures=[sources])
+    found = measure.reports(data, logic_level)
+    if len(found) < 4:
+        raise measure.MeasurementError(f"{len(found)} valid counts, four expected")
+    counts = [count for _, count in found[:4]]
+    ratio = 100 / abs(offset)
+    figures = [("code", code), ("beat_ratio", ratio),
+               ("noise_heavy_a2_per_hz", heavy), ("noise_light_a2_per_hz", light)]
+    figures += [(f"count_{index + 1}", count) for index, count in enumerate(counts)]
+    figures.append(("error_counts", max(abs(count - ratio) for count in counts)))
+    return figures
+
+
+if __name__ == "__main__":
+    measure.run(main)

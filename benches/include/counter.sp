@@ -1,0 +1,26 @@
+* beat counter rtl through d_cosim
+.subckt counter dvdd dvss clk rst_n q c7 c6 c5 c4 c3 c2 c1 c0 valid
+
+* estimated pin and wire loads, to be replaced by extraction
+cclk clk dvss 20f
+crst rst_n dvss 10f
+cq q dvss 10f
+
+* in_low equals in_high so that no unknown state reaches the simulator,
+* which would take 0 to x to 1 as two rising edges
+ain [%vd(clk dvss) %vd(rst_n dvss) %vd(q dvss)] [clk_d rst_d q_d] counter_in
+.model counter_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
++ rise_delay=10p fall_delay=10p
+
+* d_cosim adds its own 1 ns output delay unless told otherwise
+alogic [clk_d rst_d q_d] [d7 d6 d5 d4 d3 d2 d1 d0 valid_d] counter_rtl
+.model counter_rtl d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/rtl/beat_counter.vvp"]
+
+aout [d7 d6 d5 d4 d3 d2 d1 d0 valid_d]
++ [%vd(c7 dvss) %vd(c6 dvss) %vd(c5 dvss) %vd(c4 dvss) %vd(c3 dvss)
++ %vd(c2 dvss) %vd(c1 dvss) %vd(c0 dvss) %vd(valid dvss)] counter_out
+.model counter_out dac_bridge out_low=0 out_high={dvdd}
++ t_rise=10p t_fall=10p
+
+.ends counter
