@@ -1,4 +1,4 @@
-"""Beat bench: four consecutive counts with ring noise injected, sized from .noise."""
+"""Beat bench: four consecutive counts with ring noise injected, sized from .noise of single stages."""
 
 import math
 import os
@@ -13,22 +13,18 @@ LIGHT_NODES = ["xdut.s1", "xdut.s2", "xdut.s3", "xdut.s4", "dut_ring_tap",
                "xdut.s6", "xdut.s7", "xdut.s8", "xdut.s9", "xdut.s10"]
 
 
-def noise_density(node):
-    """Input-referred current noise at a ring node, A^2/Hz, with the ring at its switching point."""
-    name = node.replace(".", "_")
+def noise_density(stage):
+    """Drain current noise of one ring stage at its switching point, A^2/Hz at 1 GHz."""
     control = f"""
-iprobe_{name} 0 xcore.{node} dc 0 ac 1
 .control
-alter @ven_dut[pulse] = [ $&vsup $&vsup 1n 100p 100p 1 2 ]
-alter @ven_ref[pulse] = [ 0 0 1n 100p 100p 1 2 ]
-noise v(xcore.{node}) iprobe_{name} dec 10 1e8 1e10
+noise v({stage}) iprobe_{stage} lin 3 0.5e9 1.5e9
 setplot noise1
-let density = mean(inoise_spectrum^2)
-echo "density_{name} = $&density"
+let density = inoise_spectrum[1]^2
+echo "density_{stage} = $&density"
 .endc
 """
-    log = drive.run(f"noise_{name}", drive.compose("kinbeat ring noise", ["benches/include/core_fixture.sp"], control))
-    return measure.log_value(log, f"density_{name}")
+    log = drive.run(f"noise_{stage}", drive.compose("kinbeat stage noise", ["benches/include/stage_noise.sp"], control))
+    return measure.log_value(log, f"density_{stage}")
 
 
 def injections(heavy, light):
@@ -46,8 +42,8 @@ def injections(heavy, light):
 def main():
     supply = float(measure.environment("SIGNOFF_VDD"))
     logic_level = float(measure.environment("SIGNOFF_DVDD")) / 2
-    heavy = noise_density("dut_n0")
-    light = noise_density("xdut.s3")
+    heavy = noise_density("heavy")
+    light = noise_density("light")
     code, offset, ref_period, _ = drive.search(1)
 
     folder = measure.environment("SIGNOFF_DIR")
@@ -64,7 +60,7 @@ def main():
     figures = [("code", code), ("beat_ratio", ratio),
                ("noise_heavy_a2_per_hz", heavy), ("noise_light_a2_per_hz", light)]
     figures += [(f"count_{index + 1}", count) for index, count in enumerate(counts)]
-    figures.append(("error_counts", max(abs(count - ratio) for count in counts)))
+    figures.append(("error_counts", measure.worst_error(counts, ratio)))
     return figures
 
 

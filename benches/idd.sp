@@ -10,9 +10,9 @@ kinbeat idd bench: analog supply current in power-down and running
 save v(ref_clk) i(vavdd)
 
 * running, whole reference periods
-tran 20p 200n
-meas tran clock_t1 when v(ref_clk)=$&vhalf rise=10
-meas tran clock_t2 when v(ref_clk)=$&vhalf rise=30
+tran 20p 320n
+meas tran clock_t1 when v(ref_clk)=$&vhalf rise=8
+meas tran clock_t2 when v(ref_clk)=$&vhalf rise=28
 meas tran active_a avg i(vavdd) from=clock_t1 to=clock_t2
 let active = -active_a*1e3
 set active_ma = "$&active"

@@ -4,7 +4,7 @@ import drive
 import measure
 
 
-TAPS = ["xmacro.xcore.dut_tap", "xmacro.xcore.ref_tap"]
+TAPS = ["xmacro.dut_tap", "xmacro.ref_tap"]
 SAVED = ["en", "q", "ref_clk", "valid"] + [f"c{bit}" for bit in range(8)]
 
 

@@ -172,3 +172,9 @@ def count_span(found, time):
     times = [t for t, _ in found]
     index = times.index(time)
     return time - times[index - 1] if index > 0 else float("inf")
+
+
+def worst_error(counts, ratio):
+    if len(counts) == 0:
+        raise MeasurementError("no counts to compare")
+    return max(abs(count - ratio) for count in counts)

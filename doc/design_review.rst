@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. Each finding below is a case that failed on the plan as first written, with the fix that the design now carries and the bench or test that covers it. A later reading of the plan added cases R12 to R15. Status says whether the covering test exists in the project now or is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 2 um MIM unit simulates as 9.25 fF at cap typical and 11.24 fF at cap high, so an LSB step of 0.29% at typical becomes 0.35% at slow, and a MIM known load can't fit the 0.2 to 0.3 point window at every corner.
+     - high
+     - Ring drive set for a step of about 0.21% at typical. Binary weights are arrays of one switched unit, each with its own switch drivers. The known load is a switched gate pair on the heavy node, which follows the FET corner.
+     - ``trim`` bench (step_max_pct, step_min_pct, step_carry_pct) and ``load`` bench (shift_pct) at all five corners. Exists.
+   * - R2
+     - The rings start in phase, so discarding the first complete beat puts the first valid count three beats after release, beyond 2.5 us at the slow corner.
+     - high
+     - The interval from reset release to the first taken edge is the discarded beat. The count between the first and second taken edges is reported.
+     - ``count`` bench valid_us at every corner. Directed counter test with ``q`` high and low at release. Exists.
+   * - R3
+     - The code nearest 1% can sit half a step low (117 counts), so a slow ring at the slow corner misses the count time.
+     - medium
+     - Ring centre near 240 MHz at typical, ring floor checked at slow, header drop of about 8 mV at slow.
+     - ``ring`` bench at all five corners, ``count`` bench time_us at ss_cold and ss_hot, with the chosen code's free-running offset printed. Exists.
+   * - R4
+     - adc_bridge gives UNKNOWN between its default thresholds, and Icarus takes 0 to x to 1 as two rising edges, so every count doubles.
+     - high
+     - Bridges switch at half of ``dvdd`` with in_low equal to in_high, every bridge and the d_cosim instance have 10 ps delays, dac out_high is ``dvdd``.
+     - Bridge test of the counter at 1.6 and 1.95 V reading exactly 100. The ``count`` bench prints the analog ``ref_clk`` edges between the two ``q`` edges beside the count. Exists.
+   * - R5
+     - Offsets averaged over 20 periods in the coupled run carry injection pulling at first order.
+     - medium
+     - Free-running offsets come from runs with one ring alone through the separate ``en_dut`` and ``en_ref`` core ports. The coupled count stays the measured quantity.
+     - ``count``, ``load`` and ``trim`` benches with one ring at a time. ``load`` prints the spread of 20-period offsets over one beat (pulling_spread_pct). Exists.
+   * - R6
+     - At 87 and 117 counts the quantisation of two single counts reaches 0.020 points, leaving little of the 0.03 point load accuracy.
+     - medium
+     - Two valid counts are averaged at each setting of ``tload``, from the nearest code at or below 1%.
+     - Known-answer tests of the load measurement at 1.143/0.857% and 1.0/0.75%, ``load`` bench at all five corners. Exists.
+   * - R7
+     - A zero offset gives no beat edge and so no count, and a negative offset reads as a positive one.
+     - high
+     - With no taken edge for 255 periods the count saturates at 255 and is reported, again every 255 periods. The datasheet states the unambiguous range.
+     - Directed counter tests with constant ``q``. Count bench at DUT codes 1100 and 1110 at typical is a recorded run outside CI. Model streams at +0.5% and -0.5% come with the model.
+   * - R8
+     - A slave latch on the master's phase moves no row, and a hold-off of 15 changes no count unless an edge falls exactly 16 periods after the last one.
+     - high
+     - The sampler fault takes its clock from the DUT tap. The counter tests place rising edges 15, 16 and 17 periods after the previous edge and run a 16-period beat.
+     - Directed counter tests exist. The planted faults are still to come.
+   * - R9
+     - After running, ``vring`` stays charged, so a short power-down transient reads up to the whole header leakage low, and a quick wake starts on a charged rail.
+     - medium
+     - Power-down current is taken from ``vring`` charged and discharged and the larger is reported. The clamps release on ``en_ring``. The counter's reset is asserted by ``en`` low and released on ``ref_clk``.
+     - ``idd`` bench powerdown_charged_na and powerdown_discharged_na at every corner. Exists. A wake after 1 us of power-down at ss_cold and ff_hot is a recorded run outside CI.
+   * - R10
+     - A shuffled trace is still two-level and rich in transitions, and the estimator returns wrong time constants instead of refusing it.
+     - medium
+     - The estimator refuses missing, empty, non-uniform, short, out-of-range, poorly separated and non-exponential traces.
+     - To come with the telegraph-trap estimator.
+   * - R11
+     - A whole-core ring period costs about 0.25 s of CPU, so three CPU minutes per corner is about three times low.
+     - low
+     - Whole-circuit benches are budgeted at 10 CPU minutes per corner.
+     - CI prints the elapsed time of every bench run and of the whole run.
+   * - R12
+     - Both rings share ``vring`` and one enable, so they age alike and a drift common to both leaves the count near 100.
+     - high
+     - Not fixed yet. A stress mode that powers and runs the DUT ring alone between counts needs its own header section and a further review.
+     - Listed as open in the pending list.
+   * - R13
+     - A bubble at the falling transition of ``q`` (1 1 0 1 0 0) holds a rising edge that a hold-off started only at taken edges would take, halving the count.
+     - high
+     - The hold-off restarts at every edge of ``q``, and a rising edge is taken only 16 or more periods after the previous edge. The smallest reportable beat is about 32 periods.
+     - Directed counter tests with bubbles at both transitions. Exists.
+   * - R14
+     - Choosing the code whose count is nearest 100 can select a DUT that is 1% slower than the reference, so drift then reads as improvement.
+     - medium
+     - The trim procedure accepts a code only if setting ``tload`` raises its count, then takes the accepted code nearest 100. It is stated in the datasheet.
+     - The check of this procedure on mismatch samples comes with the model.
+   * - R15
+     - After a saturated report, a counter that restarts on the report takes the next edge 31 periods later as a full count of a 286-period beat.
+     - high
+     - After a 255 report the next taken edge only starts a new count and reports nothing, and 255 repeats every 255 periods with no edge.
+     - Directed counter tests with a 286-period beat from wake-up and in steady state. Exists.
