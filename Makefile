@@ -1,4 +1,4 @@
-.PHONY: all count test signoff clean
+.PHONY: all count test signoff records clean
 
 all: rtl
 
@@ -16,3 +16,10 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# runs outside CI, recorded in doc/design_notes.rst
+records: all
+	signoff sim records/kinbeat_records.toml count_code12 --corner tt
+	signoff sim records/kinbeat_records.toml count_code14 --corner tt
+	signoff sim records/kinbeat_records.toml wake_after_power_down --corner ss_cold
+	signoff sim records/kinbeat_records.toml wake_after_power_down --corner ff_hot

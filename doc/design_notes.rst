@@ -37,3 +37,42 @@ Leaky pfets on the always-on supply
 -----------------------------------
 
 Standard 0.15 um pfets on ``avdd`` in the enable block and the clamps leaked 15 nA to 1.2 uA each at ff, 1.95 V and 125 C. Every pfet on ``avdd`` is now an hvt device at 0.18 um, and the enable block and both clamps draw 0.9 nA there.
+
+Rings pulled each other through the shared rail
+-----------------------------------------------
+
+With the first 19 pF decap on ``vring`` the coupled count at typical read 100 against a free-running beat ratio of 97.96, an error of 2.04 counts against the limit of 2 (count bench at typical, schematic). The 20-period offsets in that run averaged 1.001% against 1.021% free running and swung from 0.95 to 1.06% over a beat. The rail impedance at the ring frequency is about 35 Ohm with 19 pF, so each ring's current pulses move the other ring's delay with their relative phase, which is injection pulling. The rail ripple was 25 mV peak to peak. Three changes were simulated at typical outside the benches. Splitting the rail into two RC-filtered branches (20 Ohm, 50 pF each) read 94 counts, worse. Adding 200 pF on ``vring`` cut the ripple to 3 mV and read 99 counts, with the 20-period offsets between 0.99 and 1.03%. A 2 nF decap did not settle before the count and was not conclusive. The header decap is now about 225 pF, and the count bench at typical reads 99 against a ratio of 97.99 (error 1.01 counts, schematic). The remaining pull of about 0.01 points has not been traced.
+
+Counter never reset in co-simulation with a stopped clock
+---------------------------------------------------------
+
+A whole-circuit run at DUT code 1100 (no offset) gave no report at all in 3.9 us, where the counter must report 255 every 255 periods. The counter's flip-flops have asynchronous resets, and the reset input is low from time 0 while ``ref_clk`` is clamped low. d_cosim sets its inputs before the Verilog processes start waiting on them, so the reset never has a falling edge in simulation and the registers stay unknown until an edge of ``q`` defines them. With a constant ``q`` they never are. In silicon the reset is level-sensitive and the counter is reset. The co-simulation wrapper of the benches now ORs the reset with a start pulse over the first nanosecond, which gives it a falling edge. A bridge test with the clock starting only after the reset is released now reports 255 at 1.09 us, and the directed tests are unchanged. The counter's own reset test in Icarus, which is still to come, must also start with the reset low and no clock.
+
+Time reversal in the Icarus shim
+--------------------------------
+
+A wake run at ss_cold printed four lines "Error: time reversal ... in Icarus Shim VPI!", where ngspice took a rejected step back by about 5 ps after Icarus had already advanced. The shim reports this and carries on with its own time a few ps ahead, which is negligible against a reference period of 6 ns, and the counts of that run agree with the free-running beat ratio. The bench scripts accept these lines and print their number as ``NAME_cosim_reversals`` beside the figures of each whole-circuit run.
+
+Two mismatch samples lost at ss_cold
+------------------------------------
+
+In the first sign-off run, 2 of the 30 mismatch samples of the trim search at ss_cold gave no figure. Sample 23 stopped with "Timestep too small" at 172 ns in a DUT run, and sample 16 was refused because its log held the convergence warning "source stepping failed", which ngspice had recovered from. The bench scripts now pass over the warnings of convergence aids that give way to the next one, and rerun a deck once at half the time step when ngspice reports "Timestep too small". The other 58 samples placed every offset between 0.89% and 1.10% (codes 1 to 14).
+
+Runs outside CI
+---------------
+
+These runs are the ``records`` make target, with the schematic and the counter's RTL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - DUT code 1110 at typical (free-running offset -0.39%)
+     - reports 255 and 255; the taken edges are 257 periods apart, so the counter saturates instead of reading a short count
+   * - DUT code 1100 at typical (offset about 0)
+     - no report before the reset fix above; to be repeated
+   * - wake after 1 us of power-down at ss_cold, code 0111
+     - counts 97 and 98 against a free-running beat ratio of 97.35, first valid count 1.28 us after the second release
+   * - wake after 1 us of power-down at ff_hot, code 0111
+     - counts 110 and 109 against a free-running beat ratio of 108.34 (error 1.66 counts), first valid count 0.85 us after the second release

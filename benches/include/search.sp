@@ -17,10 +17,11 @@ set run_time = "$&run_time"
 alter @ven_ref[pulse] = [ 0 0 1n 100p 100p 1 2 ]
 alter @ven_dut[pulse] = [ 0 $&vsup 1n 100p 100p 1 2 ]
 
-* walk from code 1000 until 1% lies between two adjacent codes
+* walk from an estimate near code 1000 until 1% lies between two adjacent codes
 set code = 8
 set step = 0
 set done = 0
+set jumped = 0
 repeat 16
   foreach bit 3 2 1 0
     let level = vsup*(floor($code/2^$bit) - 2*floor($code/2^($bit+1)))
@@ -32,6 +33,22 @@ repeat 16
   let x = 100*($ref_period*20/(dut_t2-dut_t1) - 1)
   set x_now = "$&x"
   echo "search_code_$code = $x_now"
+
+  * first run jumps by the typical step of 0.21 points, later runs walk one code at a time
+  if $jumped = 0
+    set jumped = 1
+    let estimate = $code + floor(($x_now - 1)/0.21 + 0.5)
+    if estimate < 0
+      let estimate = 0
+    end
+    if estimate > 15
+      let estimate = 15
+    end
+    if estimate <> $code
+      set code = "$&estimate"
+      continue
+    end
+  end
 
   if $step = 0
     if $x_now > 1

@@ -1,0 +1,87 @@
+Kinbeat datasheet
+=================
+
+Kinbeat measures the frequency of a DUT ring oscillator against an identical reference ring. Both rings are 11-stage static CMOS rings on 1.8 V devices, a NAND2 release stage driving a heavy node followed by ten inverters. A 4-bit bank of switched 2 um MIM units on the DUT ring's heavy node sets the DUT about 1% faster than the reference, whose own bank is tied at code 1100. A transmission-gate master-slave flip-flop samples the buffered DUT ring on every rising edge of the buffered reference, so its output ``q`` is a square wave at the beat frequency. The beat counter counts reference periods per beat period. At a 1% offset a beat lasts 100 reference periods, and one count is 0.01 percentage points of offset. Ageing slows the DUT ring and raises the count, while supply and temperature move both rings alike.
+
+Operation
+---------
+
+While ``en`` is low, an hvt PMOS header cuts the rail ``vring`` of the rings, banks and sampler, and the output clamps hold ``q`` and ``ref_clk`` low. When ``en`` rises the header charges ``vring`` and its 225 pF decap, and 7 to 22 ns later (fast cold to slow hot) ``en_ring`` releases both rings in the same instant. The rings start in phase, so the phase difference grows from zero by the offset every cycle.
+
+The counter resynchronises ``q`` on ``ref_clk`` and takes a rising edge of ``q`` only when the previous edge of ``q``, either way, lies 16 or more periods before it. Bubbles near both transitions, where the two ring edges lie within the sampler's window, are therefore never taken. A count is the number of ``ref_clk`` periods between two taken edges. The interval from reset release to the first taken edge is the first beat after wake-up and is discarded, so the first valid count is about two beats after release. ``count`` is updated three ``ref_clk`` periods after the taken edge that ends it, and ``valid`` is high for that one period.
+
+If 255 periods pass without a taken edge, 255 is reported, again every 255 periods while no edge comes. The next taken edge after a 255 report only starts a new count, so a long beat never yields a short count.
+
+The counter's reset is asserted by ``en`` low and released through two flip-flops on ``ref_clk``. ``ref_clk`` rises about half a reference period after the sampler's clock, so ``q`` is stable when the counter samples it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - avdd, avss
+     - supply
+     - 1.6 to 1.95 V, the analog core
+   * - dvdd, dvss
+     - supply
+     - 1.6 to 1.95 V, the counter
+   * - en
+     - input
+     - 1 runs, 0 is power-down, asynchronous
+   * - trim[3:0]
+     - input
+     - DUT trim code, static while ``en`` is high
+   * - tload
+     - input
+     - 1 switches the known load onto the DUT ring, 0 in use
+   * - count[7:0]
+     - output
+     - last valid count, held until the next one, 0 after reset
+   * - valid
+     - output
+     - one ``ref_clk`` period high when ``count`` is updated
+   * - ref_clk
+     - output
+     - buffered reference ring, for a host that captures ``count``
+
+Reading the count
+-----------------
+
+The offset is x = f_dut / f_ref - 1 and the count is N = 1 / abs(x), in reference periods. A count of N means an offset of 100 / N percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Count
+     - Shift per count
+   * - 0.39% or less
+     - 255 (saturated)
+     - 0.0015 points
+   * - 1.0%
+     - 100
+     - 0.010 points
+   * - 3.1%
+     - 32 (least count that the hold-off passes)
+     - 0.1 points
+
+The sampler gives the same square wave for either sign of the offset. A DUT that ages by more than its trimmed offset reads as a smaller positive offset, so the unambiguous range of drift is from the trimmed offset down to 0.39%, where the count saturates.
+
+Trim procedure
+--------------
+
+The host sets each code in turn with ``tload`` low and then high, and accepts a code only if setting ``tload`` raises its count, which is true only where the DUT ring is faster than the reference. Of the accepted codes it takes the one whose count is nearest 100. Choosing the count nearest 100 alone can select a code that places the DUT 1% slower than the reference, where drift would read as improvement.
+
+Self-test
+---------
+
+``tload`` switches a gate load of an nfet and a pfet (1.5 um by 0.8 um each) onto the DUT ring's heavy node, which lowers its offset by 0.2 to 0.3 points at every corner. Two valid counts are averaged with ``tload`` low and two with ``tload`` high, and the difference of the two offsets is compared with the free-running shift.
+
+Characteristics
+---------------
+
+CHARACTERISTICS

@@ -21,7 +21,26 @@ Kinbeat is a beat-frequency degradation monitor for SKY130, built as a hard macr
 
 ## Results
 
-RESULTS
+The figures below come from one whole sign-off run (`make signoff`) of this tree, at the five corners of the specification with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. No block is drawn yet, so no figure is from an extracted layout.
+
+| row | limit | worst | at | status |
+|---|---|---|---|---|
+| DUT ring frequency | 100 to 400 MHz | 161.1 to 335.8 MHz | ss_cold, ff_cold | met |
+| reference ring frequency | 100 to 400 MHz | 159.8 to 333.5 MHz | ss_cold, ff_cold | met |
+| largest trim step | at most 0.3% | 0.257% | ss_hot | met |
+| offset after trim, 30 mismatch samples | 0.8 to 1.2% | 0.89 to 1.10% | ss_cold, ss_hot | 58 of 60 samples ran, see the design notes |
+| known-load shift | 0.2 to 0.3 points | 0.218 to 0.288 | ss_cold, ff_hot | met |
+| known-load accuracy | at most 0.03 points | 0.0027 | ff_hot | met |
+| count time at 1% | at most 1 us | 0.64 us | ss_cold | met |
+| first valid count less the free-running beat ratio | at most 2 counts | 1.01 | tt | met |
+| four counts at typical with injected jitter | at most 2 counts | BEAT | tt | BEATSTATUS |
+| power-down release to first valid count | at most 2.5 us | 1.17 us | ss_hot | met |
+| power-down current | at most 500 nA | 16.6 nA | ff_hot | met |
+| active current at typical | at most 0.8 mA | 0.476 mA | tt | met |
+| offset moved by a 100 mV supply step (stretch) | at most 0.02 points | 0.056 | ss_cold | not met, gates nothing |
+| model agreement, telegraph-trap recovery, logic bench, reset test, counter flow | | | | not built, in `signoff/pending` |
+
+The jitter of the beat bench is an estimate: ngspice devices are silent in transient, so seeded current sources sized from a `.noise` run of single ring stages stand in for it.
 
 ## Getting started
 
