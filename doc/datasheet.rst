@@ -84,4 +84,62 @@ Self-test
 Characteristics
 ---------------
 
-CHARACTERISTICS
+The figures are from one whole sign-off run (``make signoff``) of the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated. No figure is from an extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Typical (tt, 1.8 V, 27 C)
+     - Range over the five corners
+     - Limit
+   * - Ring frequency, DUT at code 1000
+     - 238.3 MHz
+     - 161.1 to 335.8 MHz
+     - 100 to 400 MHz
+   * - Trim step between adjacent codes
+     - 0.19 to 0.23%
+     - 0.17 to 0.26%
+     - at most 0.3%
+   * - Code nearest 1% (no mismatch)
+     - 0111, 1.02%
+     - 0110 to 0111
+     -
+   * - Known-load shift
+     - 0.262 points
+     - 0.218 to 0.288 points
+     - 0.2 to 0.3 points
+   * - Known-load measured less free-running shift
+     - 0.0014 points
+     - at most 0.0027 points
+     - at most 0.03 points
+   * - First valid count less free-running beat ratio
+     - 1.0 counts
+     - 0.15 to 1.0 counts
+     - at most 2 counts
+   * - Count time at the code nearest 1%
+     - 0.44 us
+     - 0.29 to 0.64 us
+     - at most 1 us (slow corners)
+   * - Power-down release to first valid count
+     - 0.88 us
+     - 0.60 to 1.17 us
+     - at most 2.5 us
+   * - Analog supply current, running
+     - 0.476 mA
+     - 0.28 to 0.76 mA
+     - at most 0.8 mA at typical
+   * - Analog supply current, power-down
+     - 0.07 nA
+     - at most 16.6 nA (ff, 1.95 V, 125 C)
+     - at most 500 nA
+   * - Offset moved by a 100 mV supply step
+     - 0.030 points
+     - 0.008 to 0.056 points
+     - 0.02 points (stretch, not met)
+
+Limitations
+-----------
+
+Both rings share one header and one enable, so ageing that is common to both rings leaves the count near its trimmed value. A stress mode that runs the DUT ring alone between counts is not designed yet. The telegraph-trap estimator, the Python model and the layout of the matched core are not built yet.
+
