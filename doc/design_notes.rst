@@ -70,8 +70,8 @@ These runs are the ``records`` make target, with the schematic and the counter's
      - Result
    * - DUT code 1110 at typical (free-running offset -0.39%)
      - reports 255 and 255; the taken edges are 257 periods apart, so the counter saturates instead of reading a short count
-   * - DUT code 1100 at typical (offset about 0)
-     - no report before the reset fix above; to be repeated
+   * - DUT code 1100 at typical (free-running offset 0.0003%)
+     - no report before the reset fix above; after it, 255 three times, every 255 periods
    * - wake after 1 us of power-down at ss_cold, code 0111
      - counts 97 and 98 against a free-running beat ratio of 97.35, first valid count 1.28 us after the second release
    * - wake after 1 us of power-down at ff_hot, code 0111
