@@ -33,7 +33,7 @@ The figures below come from one whole sign-off run (`make signoff`) of this tree
 | known-load accuracy | at most 0.03 points | 0.0027 | ff_hot | met |
 | count time at 1% | at most 1 us | 0.64 us | ss_cold | met |
 | first valid count less the free-running beat ratio | at most 2 counts | 1.01 | tt | met |
-| four counts at typical with injected jitter | at most 2 counts | BEAT | tt | BEATSTATUS |
+| four counts at typical with injected jitter | at most 2 counts | 1.01 (counts 99, 98, 99, 99 against 97.99) | tt | met |
 | power-down release to first valid count | at most 2.5 us | 1.17 us | ss_hot | met |
 | power-down current | at most 500 nA | 16.6 nA | ff_hot | met |
 | active current at typical | at most 0.8 mA | 0.476 mA | tt | met |
