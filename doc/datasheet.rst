@@ -138,6 +138,12 @@ The figures are from one whole sign-off run (``make signoff``) of the schematic 
      - 0.008 to 0.056 points
      - 0.02 points (stretch, not met)
 
+The plots are made by ``doc/plots.py`` from the same run. The first shows the free-running offset of every DUT code at the five corners, and the second the wake at typical with its two valid counts.
+
+.. image:: trim_offset.png
+
+.. image:: wake_count.png
+
 Limitations
 -----------
 
