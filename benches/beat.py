@@ -23,7 +23,8 @@ let density = inoise_spectrum[1]^2
 echo "density_{stage} = $&density"
 .endc
 """
-    log = drive.run(f"noise_{stage}", drive.compose("kinbeat stage noise", ["benches/include/stage_noise.sp"], control))
+    log = drive.run(f"noise_{stage}", drive.compose("kinbeat stage noise", ["benches/include/stage_noise.sp"], control),
+                    latches=False)
     return measure.log_value(log, f"density_{stage}")
 
 
@@ -41,7 +42,6 @@ def injections(heavy, light):
 
 def main():
     supply = float(measure.environment("SIGNOFF_VDD"))
-    logic_level = float(measure.environment("SIGNOFF_DVDD")) / 2
     heavy = noise_density("heavy")
     light = noise_density("light")
     code, offset, ref_period, _ = drive.search(1)
@@ -50,11 +50,8 @@ def main():
     sources = os.path.join(folder, "noise_sources.sp")
     with open(sources, "w") as handle:
         handle.write(injections(heavy, light))
-    run_time = 40e-9 + (5.6 * 100 / abs(offset) + 40) * ref_period
-    data = drive.coupled("beat", code, supply, run_time, SAVED, extra_fixtures=[sources])
-    found = measure.reports(data, logic_level)
-    if len(found) < 4:
-        raise measure.MeasurementError(f"{len(found)} valid counts, four expected")
+    limit = 1.5 * (300e-9 + (5 * 100 / abs(offset) + 60) * ref_period)
+    _, found = drive.coupled("beat", code, supply, 4, limit, SAVED, extra_fixtures=[sources])
     counts = [count for _, count in found[:4]]
     ratio = 100 / abs(offset)
     figures = [("code", code), ("beat_ratio", ratio),

@@ -1,15 +1,20 @@
-"""Count bench: wake at the code nearest 1% and take two valid counts."""
+"""Count bench: wake at the code nearest 1% and take the first valid count, then stress the DUT ring
+alone for 1 us and take the first valid count after it."""
 
 import argparse
+
+import numpy
 
 import drive
 import measure
 
 
-SAVED = ["en", "q", "ref_clk", "valid"] + [f"c{bit}" for bit in range(8)]
+SAVED = ["en", "stress", "q", "ref_clk", "valid", "xmacro.vref"] + [f"c{bit}" for bit in range(8)]
+STRESS_TIME = 1e-6
 
 
 def count_figures(data, offset_pct, supply, logic_supply):
+    """First valid count after the wake, its error, its count time and its time from release."""
     time = data["time"]
     half, logic_half = supply / 2, logic_supply / 2
     release = measure.crossings(time, data["en"], half, +1)
@@ -18,9 +23,9 @@ def count_figures(data, offset_pct, supply, logic_supply):
     release = release[-1]
     clock_period = measure.period(time, data["ref_clk"], half)
     found = [report for report in measure.reports(data, logic_half) if report[0] > release]
-    if len(found) < 2:
-        raise measure.MeasurementError(f"{len(found)} valid counts, two expected")
-    (first_time, first), (_, second) = found[0], found[1]
+    if not found:
+        raise measure.MeasurementError("no valid count after the wake")
+    first_time, first = found[0]
     taken = measure.taken_edges(time, data["q"], half, clock_period, release)
     before = taken[taken < first_time]
     if len(before) < 2:
@@ -31,12 +36,41 @@ def count_figures(data, offset_pct, supply, logic_supply):
     beat_ratio = 100 / abs(offset_pct)
     return [
         ("count_1", first),
-        ("count_2", second),
         ("beat_ratio", beat_ratio),
         ("ref_clk_edges", between),
         ("error_counts", abs(first - beat_ratio)),
         ("time_us", (first_time - start) * 1e6),
         ("valid_us", (first_time - release) * 1e6),
+    ]
+
+
+def stress_figures(data, offset_pct, supply, logic_supply):
+    """Reference rail over the last half of the stress, and the first valid count after it."""
+    time = data["time"]
+    half = supply / 2
+    rises = measure.crossings(time, data["stress"], half, +1)
+    falls = measure.crossings(time, data["stress"], half, -1)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise measure.MeasurementError("stress is not one pulse")
+    start, end = rises[0], falls[0]
+    late = (time >= 0.5 * (start + end)) & (time <= end)
+    if late.sum() < 2:
+        raise measure.MeasurementError("no samples of the reference rail in the last half of the stress")
+    rail = data["xmacro.vref"][late]
+    during = [report for report in measure.reports(data, logic_supply / 2) if start < report[0] < end]
+    if during:
+        raise measure.MeasurementError(f"{len(during)} valid counts while stress was high")
+    after = [report for report in measure.reports(data, logic_supply / 2) if report[0] > end]
+    if not after:
+        raise measure.MeasurementError("no valid count after the stress")
+    after_time, after_count = after[0]
+    beat_ratio = 100 / abs(offset_pct)
+    return [
+        ("stress_us", (end - start) * 1e6),
+        ("stress_rail_mv", float(numpy.max(numpy.abs(rail))) * 1e3),
+        ("count_after_stress", after_count),
+        ("stress_valid_us", (after_time - end) * 1e6),
+        ("stress_error_counts", abs(after_count - beat_ratio)),
     ]
 
 
@@ -47,9 +81,7 @@ def main():
     options = parser.parse_args()
     supply = float(measure.environment("SIGNOFF_VDD"))
     logic_supply = float(measure.environment("SIGNOFF_DVDD"))
-    code, offset, ref_period, _ = drive.search(1)
-    if options.code is not None:
-        code, offset = options.code, drive.free_offset(options.code)
+    code, offset, ref_period, _ = drive.search(1, fixed_code=options.code)
 
     # a saturated count lasts 255 periods
     beat = min(100 / abs(offset), 255) if offset else 255
@@ -60,14 +92,18 @@ def main():
         wake = down + options.rewake_ns * 1e-9
         en_wave = (f"pwl(0 0 20n 0 20.1n {supply} {down:.6g} {supply} {down + 1e-10:.6g} 0 "
                    f"{wake:.6g} 0 {wake + 1e-10:.6g} {supply})")
-    run_time = wake + 20e-9 + (3.5 * beat + 40) * ref_period
-    data = drive.coupled("count", code, supply, run_time, SAVED, en_wave=en_wave)
+    # two beats and a hold-off from each release, with room for a slow rail
+    window = (2 * beat + 40) * ref_period + 200e-9
+    limit = 1.5 * (wake + window + STRESS_TIME + window)
     figures = [("code", code), ("free_offset_pct", offset)]
     if options.code is not None:
         # a forced code may sit at no offset at all, so only the reports are listed
-        found = measure.reports(data, logic_supply / 2)
+        data, found = drive.coupled("count", code, supply, 2, 1.5 * (wake + 3 * 255 * ref_period), SAVED)
         return figures + [(f"report_{index + 1}", count) for index, (_, count) in enumerate(found)]
-    return figures + count_figures(data, offset, supply, logic_supply)
+    stress = drive.pulse_at("vstress", 0, supply, f"{STRESS_TIME:.6g}")
+    data, _ = drive.coupled("count", code, supply, 2, limit, SAVED, at_report={1: stress}, en_wave=en_wave)
+    return (figures + count_figures(data, offset, supply, logic_supply)
+            + stress_figures(data, offset, supply, logic_supply))
 
 
 if __name__ == "__main__":

@@ -3,36 +3,56 @@
 import os
 import re
 import subprocess
+import sys
 
 import measure
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COUNTER_IMAGE = os.path.join(ROOT, "build", "rtl", "beat_counter.vvp")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 # the shim prints this as an error but carries on with its own time a few ps ahead
 REVERSAL = "time reversal"
 FAILURES = re.compile(r"error|out of interval|failed|no such vector|not found|could not", re.IGNORECASE)
+# aids that gave way to the next one; a failed source stepping falls back to a transient
+# operating point, which leaves the sampler's latches anywhere, so it is not passed over
+PASSED_OVER = re.compile(r"gmin stepping failed", re.IGNORECASE)
+FALLBACK = "Transient op started"
+STEP_FAILURE = "Timestep too small"
+
+
+class MeasurementError(measure.MeasurementError):
+    pass
+
+
+class StepError(MeasurementError):
+    pass
 
 
 def inline(path, seen=()):
     """Text of a project file with its includes expanded and $ROOT replaced."""
     path = os.path.abspath(path)
     if path in seen:
-        raise measure.MeasurementError(f"{path} includes itself")
+        raise MeasurementError(f"{path} includes itself")
     if not os.path.isfile(path):
-        raise measure.MeasurementError(f"no file {path}")
-    lines = []
+        raise MeasurementError(f"no file {path}")
     with open(path) as handle:
-        for line in handle:
-            line = line.replace("$ROOT", ROOT)
-            match = INCLUDE.match(line)
-            if match and not match.group(1).startswith("/opt/") and "SIGNOFF" not in match.group(1):
-                target = match.group(1)
-                if not os.path.isabs(target):
-                    target = os.path.join(os.path.dirname(path), target)
-                lines.append(inline(target, seen + (path,)))
-            else:
-                lines.append(line.rstrip("\n"))
+        return inline_text(handle.read(), os.path.dirname(path), seen + (path,))
+
+
+def inline_text(text, folder=ROOT, seen=()):
+    """Deck text with its project includes expanded and $ROOT replaced; kit and signoff files stay."""
+    lines = []
+    for line in text.splitlines():
+        line = line.replace("$ROOT", ROOT)
+        match = INCLUDE.match(line)
+        if match and not match.group(1).startswith("/opt/") and "SIGNOFF" not in match.group(1):
+            target = match.group(1)
+            if not os.path.isabs(target):
+                target = os.path.join(folder, target)
+            lines.append(inline(target, seen))
+        else:
+            lines.append(line)
     return "\n".join(lines)
 
 
@@ -43,27 +63,35 @@ def compose(title, fixtures, control):
     parts.append(".options num_threads=1")
     parts.append(".csparam vsup={vdd}")
     parts.append(".csparam vhalf={vdd/2}")
+    parts.append(".csparam dhalf={dvdd/2}")
     for fixture in fixtures:
         parts.append(inline(os.path.join(ROOT, fixture)))
     parts.append(control)
+    parts.append(".control\nrusage totalcputime\n.endc")
     parts.append(".end")
     return "\n".join(parts) + "\n"
 
 
-def run(name, text):
-    """Runs one deck in the bench's folder and returns its log; any ngspice error fails the bench."""
+def run(name, text, latches=True):
+    """Runs one deck in the bench's folder and returns its log; any ngspice error fails the bench.
+
+    A step failure near a switching edge is tried once more at half the time step. The log of the
+    failed attempt is kept beside the deck, and NAME_retries says how many attempts were repeated.
+    """
+    folder = measure.environment("SIGNOFF_DIR")
+    retries = 0
     try:
-        return run_once(name, text)
-    except StepError:
-        # a rare step failure near a switching edge clears with half the time step, tried once
-        return run_once(name, text.replace("tran 20p ", "tran 10p "))
+        log = run_once(name, text, latches)
+    except StepError as failure:
+        retries = 1
+        os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.attempt1.log"))
+        print(f"{name}: first attempt failed ({failure}), retried at half the time step", file=sys.stderr)
+        log = run_once(name, text.replace("tran 20p ", "tran 10p "), latches)
+    print(f"{name}_retries = {retries}")
+    return log
 
 
-class StepError(measure.MeasurementError):
-    pass
-
-
-def run_once(name, text):
+def run_once(name, text, latches):
     folder = measure.environment("SIGNOFF_DIR")
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
@@ -74,16 +102,17 @@ def run_once(name, text):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     with open(log) as handle:
         output = handle.read()
-    if "Timestep too small" in output:
+    if STEP_FAILURE in output:
         raise StepError(f"{log}: timestep too small")
     if result.returncode != 0:
-        raise measure.MeasurementError(f"ngspice exited {result.returncode} on {deck}")
+        raise MeasurementError(f"ngspice exited {result.returncode} on {deck}")
+    if latches and FALLBACK in output:
+        raise MeasurementError(f"{log}: the operating point fell back to a transient one")
     for line in output.splitlines():
-        # convergence aids that give way to the next one are not failures
-        if REVERSAL in line or "stepping" in line.lower():
+        if REVERSAL in line or PASSED_OVER.search(line):
             continue
         if FAILURES.search(line):
-            raise measure.MeasurementError(f"{log}: {line.strip()}")
+            raise MeasurementError(f"{log}: {line.strip()}")
     return log
 
 
@@ -97,9 +126,11 @@ def code_levels(code, supply):
     return [supply * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
 
 
-def search(mode, extra=""):
+def search(mode, extra="", fixed_code=None):
     """Code nearest 1% (mode 1) or nearest at or below it (mode 0) from free-running rings."""
-    control = f".control\nset search_mode = {mode}\n.endc\n" + inline(os.path.join(ROOT, "benches/include/search.sp"))
+    fixed = -1 if fixed_code is None else fixed_code
+    control = (f".control\nset search_mode = {mode}\nset fixed_code = {fixed}\n.endc\n"
+               + inline(os.path.join(ROOT, "benches/include/search.sp")))
     log = run("search", compose("kinbeat code search", ["benches/include/core_fixture.sp"], control + extra))
     code = int(measure.log_value(log, "code"))
     offset = measure.log_value(log, "free_offset_pct")
@@ -107,50 +138,49 @@ def search(mode, extra=""):
     return code, offset, period, log
 
 
-def free_offset(code):
-    """Free-running offset of one given code, from the reference alone and the dut alone."""
-    control = f"""
-.control
-save v(dut_tap) v(ref_tap)
-alter @ven_dut[pulse] = [ 0 0 1n 100p 100p 1 2 ]
-tran 20p 250n
-meas tran ref_t1 when v(ref_tap)=$&vhalf rise=6
-meas tran ref_t2 when v(ref_tap)=$&vhalf rise=26
-let span = ref_t2 - ref_t1
-set ref_span = "$&span"
-alter @ven_ref[pulse] = [ 0 0 1n 100p 100p 1 2 ]
-alter @ven_dut[pulse] = [ 0 $&vsup 1n 100p 100p 1 2 ]
-foreach bit 3 2 1 0
-  let level = vsup*(floor({code}/2^$bit) - 2*floor({code}/2^($bit+1)))
-  alter vtrim$bit dc = $&level
-end
-tran 20p 250n
-meas tran dut_t1 when v(dut_tap)=$&vhalf rise=6
-meas tran dut_t2 when v(dut_tap)=$&vhalf rise=26
-let x = 100*($ref_span/(dut_t2-dut_t1) - 1)
-echo "free_offset_pct = $&x"
-.endc
-"""
-    log = run("free", compose("kinbeat free-running offset", ["benches/include/core_fixture.sp"], control))
-    return measure.log_value(log, "free_offset_pct")
+def pwl(points):
+    return "[ " + " ".join(f"{value}" for point in points for value in point) + " ]"
 
 
-def coupled(name, code, supply, run_time, saved, extra_fixtures=(), settings="", en_wave=None):
-    """One whole-circuit run of the macro and the counter's rtl; d_cosim allows one transient a session."""
+def step_at(source, before, after, delay="1n", edge="100p"):
+    """Control lines that move a pwl source from one level to another just after the paused time."""
+    return (f"let step_start = time[length(time)-1] + {delay}\n"
+            f"let step_end = step_start + {edge}\n"
+            f"alter @{source}[pwl] = [ 0 {before} $&step_start {before} $&step_end {after} 1 {after} ]\n")
+
+
+def pulse_at(source, low, high, width, delay="1n", edge="100p"):
+    """Control lines that hold a pwl source high for a while, starting just after the paused time."""
+    return (f"let pulse_start = time[length(time)-1] + {delay}\n"
+            f"let pulse_top = pulse_start + {edge}\n"
+            f"let pulse_end = pulse_start + {width}\n"
+            f"let pulse_bottom = pulse_end + {edge}\n"
+            f"alter @{source}[pwl] = [ 0 {low} $&pulse_start {low} $&pulse_top {high} "
+            f"$&pulse_end {high} $&pulse_bottom {low} 1 {low} ]\n")
+
+
+def coupled(name, code, supply, reports, limit, saved, at_report=None, extra_fixtures=(), settings="",
+            en_wave=None):
+    """One whole-circuit run of the macro and the counter's rtl, paused at each valid pulse.
+
+    The run stops once the falling edge of the last pulse it needs is in. at_report maps a report
+    number to control lines run when that pulse has ended, such as a pin change. d_cosim allows one
+    transient a session, so the run is resumed rather than restarted.
+    """
+    if not os.path.isfile(COUNTER_IMAGE):
+        raise MeasurementError(f"the counter's image {COUNTER_IMAGE} is missing; run make first")
+    at_report = at_report or {}
     levels = code_levels(code, supply)
     alters = "\n".join(f"alter vpin_trim{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), levels))
     vectors = " ".join(f"v({node})" for node in saved)
-    control = f"""
-.control
-save {vectors}
-{alters}
-{settings}
-tran 20p {run_time:.6g}
-set wr_singlescale
-set wr_vecnames
-wrdata {name}_waves.txt {vectors}
-.endc
-"""
+    lines = [f"save {vectors}", alters, settings, "stop when v(valid) > $&dhalf", f"tran 20p {limit:.6g}"]
+    for report in range(1, reports + 1):
+        if report > 1:
+            lines += ["delete all", "stop when v(valid) > $&dhalf", "resume"]
+        lines += ["delete all", "stop when v(valid) < $&dhalf", "resume"]
+        lines.append(at_report.get(report, ""))
+    lines += ["delete all", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}_waves.txt {vectors}"]
+    control = ".control\n" + "\n".join(line for line in lines if line) + "\n.endc\n"
     fixtures = ["benches/include/macro_fixture.sp", "benches/include/counter_fixture.sp"] + list(extra_fixtures)
     text = compose(f"kinbeat {name} run", fixtures, control)
     if en_wave:
@@ -158,4 +188,8 @@ wrdata {name}_waves.txt {vectors}
     log = run(name, text)
     print(f"{name}_cosim_reversals = {reversals(log)}")
     folder = measure.environment("SIGNOFF_DIR")
-    return measure.read_waves(os.path.join(folder, f"{name}_waves.txt"))
+    data = measure.read_waves(os.path.join(folder, f"{name}_waves.txt"))
+    found = measure.reports(data, float(measure.environment("SIGNOFF_DVDD")) / 2)
+    if len(found) < reports:
+        raise MeasurementError(f"{name}: {len(found)} valid counts in {limit * 1e6:.3g} us, {reports} expected")
+    return data, found

@@ -4,26 +4,26 @@ import drive
 import measure
 
 
-SAVED = ["en", "q", "ref_clk", "valid"] + [f"c{bit}" for bit in range(8)]
+SAVED = ["en", "avdd", "q", "ref_clk", "valid"] + [f"c{bit}" for bit in range(8)]
 STEP = 0.1
-EDGE = 10e-9
+EDGE = "10n"
 
 
 def main():
     supply = float(measure.environment("SIGNOFF_VDD"))
-    logic_level = float(measure.environment("SIGNOFF_DVDD")) / 2
     code, offset, ref_period, _ = drive.search(1)
-    beat = 100 / abs(offset) * ref_period
 
-    # step towards the middle of the supply range
+    # step towards the middle of the supply range once the first count is in; the second count
+    # spans the step and the third begins after it
     stepped = supply - STEP if supply > 1.75 else supply + STEP
-    step_time = 40e-9 + 2.5 * beat
-    run_time = 40e-9 + 4.8 * beat
-    source = (f"alter @vavdd[pwl] = [ 0 {supply} {step_time:.6g} {supply} "
-              f"{step_time + EDGE:.6g} {stepped} 1 {stepped} ]")
-    data = drive.coupled("supply", code, supply, run_time, SAVED, settings=source)
-    found = measure.reports(data, logic_level)
-    before, after = measure.counts_around(found, step_time, 20 * ref_period)
+    limit = 1.5 * (300e-9 + (4 * 100 / abs(offset) + 60) * ref_period)
+    step = drive.step_at("vavdd", supply, stepped, edge=EDGE)
+    data, found = drive.coupled("supply", code, supply, 3, limit, SAVED, at_report={1: step})
+    middle = measure.crossings(data["time"], data["avdd"], supply + (stepped - supply) / 2,
+                               +1 if stepped > supply else -1)
+    if len(middle) != 1:
+        raise measure.MeasurementError("avdd did not step once")
+    before, after = measure.counts_around(found, middle[0], 20 * ref_period)
     move = abs(100 / before - 100 / after)
     return [
         ("code", code),

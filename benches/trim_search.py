@@ -5,8 +5,13 @@ import measure
 
 
 def main():
-    code, offset, _, _ = drive.search(1)
-    return [("code", code), ("offset_pct", offset)]
+    code, offset, _, log = drive.search(1)
+    return [
+        ("code", code),
+        ("offset_pct", offset),
+        ("offset_code8_pct", measure.log_value(log, "offset_code8_pct")),
+        ("code_margin", measure.log_value(log, "code_margin")),
+    ]
 
 
 if __name__ == "__main__":

@@ -1,21 +1,21 @@
 * kinbeat matched core: dut and reference rings with their banks, loads, tap buffers and the sampler
-.subckt core vring avss en_dut en_ref trim3 trim2 trim1 trim0 tload q dut_tap ref_tap
+.subckt core vdut vref avss en_dut en_ref en_tap trim3 trim2 trim1 trim0 tload q dut_tap ref_tap
 
-* dut ring
-xdut vring avss en_dut dut_n0 dut_ring_tap ring
-xdut_bank dut_n0 avss vring trim3 trim2 trim1 trim0 trim_bank
-xdut_load dut_n0 avss vring tload known_load
-xdut_buffer vring avss dut_ring_tap dut_tap tap_buffer
+* dut ring on its own rail
+xdut vdut avss en_dut dut_n0 dut_ring_tap ring
+xdut_bank dut_n0 avss vdut trim3 trim2 trim1 trim0 trim_bank
+xdut_load dut_n0 avss vdut tload known_load
+xdut_buffer vdut avss dut_ring_tap en_tap dut_tap tap_buffer
 
 * reference ring
 * its bank is tied at code 1100 and its load is held off, so both rings carry the same devices
-xref vring avss en_ref ref_n0 ref_ring_tap ring
-xref_bank ref_n0 avss vring vring vring avss avss trim_bank
-xref_load ref_n0 avss vring avss known_load
-xref_buffer vring avss ref_ring_tap ref_tap tap_buffer
+xref vref avss en_ref ref_n0 ref_ring_tap ring
+xref_bank ref_n0 avss vref vref vref avss avss trim_bank
+xref_load ref_n0 avss vref avss known_load
+xref_buffer vref avss ref_ring_tap en_tap ref_tap tap_buffer
 
-* sampler
-xsampler vring avss dut_tap ref_tap q sampler
+* sampler, in the reference domain
+xsampler vref avss dut_tap ref_tap q sampler
 
 * wire estimates
 * heavy node strap across bank and load, short tap stubs, tap buffer to sampler runs

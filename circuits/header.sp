@@ -1,30 +1,21 @@
-.subckt header avdd avss vring en_b
+.subckt header avdd avss vring en_b main_b
 
-* header switch
-* 240 um keeps the average drop near 8 mV at ss 1.6 V with both rings running, and leaks about 24 nA at ff 1.95 V 125 C
-xswitch vring en_b avdd avdd sky130_fd_pr__pfet_01v8_hvt w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
+* precharge switch
+* 200 um alone charges the rail at wake, with a peak near 20 mA at typical
+xprecharge vring en_b avdd avdd sky130_fd_pr__pfet_01v8_hvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+* main switch
+* turned on only once the rail is within tens of mV of avdd, since the whole 1000 um switched onto
+* a discharged rail would draw about 100 mA
+* with the precharge switch, 1000 um a rail holds the joined headers near 2.6 Ohm at ss 1.6 V -40 C, so the rail under the
+* dut ring alone and under the reference ring alone differ by only about 0.04 mV
+xmain vring main_b avdd avdd sky130_fd_pr__pfet_01v8_hvt w=800 l=0.15 nf=160 ad=116 as=117.45 pd=846.4 ps=856.98
+
+* rail discharge, on whenever the precharge switch is off
+xdischarge vring en_b avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * rail decap
-* about 220 pF in 18 arrays of 10 um by 4 um fingers, which charge well inside a ring period
-* the rail impedance at the ring frequency couples the two rings, and a 19 pF decap let them
-* pull each other by 0.017 points at typical, so the decap is sized for a few mV of ripple
-xdecap1 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap2 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap3 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap4 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap5 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap6 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap7 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap8 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap9 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap10 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap11 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap12 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap13 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap14 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap15 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap16 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap17 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xdecap18 avss vring avss avss sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+* 114 pF a rail, so the joined rails carry about 225 pF in measure mode
+xdecap avss vring avss avss sky130_fd_pr__nfet_01v8 w=3600 l=4 nf=360 ad=522 as=524.9 pd=3704.4 ps=3724.98
 
 .ends header

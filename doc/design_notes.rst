@@ -11,7 +11,7 @@ The first ring drove the heavy node from a NAND2 of 4 um devices. One 9.25 fF un
 Larger trim weights shrank behind a shared bit driver
 -----------------------------------------------------
 
-With one complement inverter per bit, the carry step from 0111 to 1000 was 6.7 ps against 8.7 ps for the least significant step. The ring's swing couples through the switch gates into the shared complement line, which a minimum inverter can't hold against eight switch gates, so the eight-unit weight was seen smaller than eight units. Every unit now drives its own switch gates from two local inverters, and the weights are exact arrays of one unit cell. The steps between codes 6 and 9 became 8.8, 8.7 and 8.6 ps at typical.
+With one complement inverter per bit, the carry step from 0111 to 1000 was 6.7 ps against 8.7 ps for the least significant step. The ring's swing couples through the switch gates into the shared complement line, which a minimum inverter can't hold against eight switch gates, so the eight-unit weight was seen smaller than eight units. Every unit was then given its own two local inverters, and the steps between codes 6 and 9 became 8.8, 8.7 and 8.6 ps at typical. Each bit now has one driver pair of 2^k fingers of the unit driver instead, so every switch gate still sees the strength of one unit driver and the weights stay exact arrays of the unit, with 16 driver devices in place of 60.
 
 Single nfet known load fell low at the slow corner
 --------------------------------------------------
@@ -57,6 +57,53 @@ Two mismatch samples lost at ss_cold
 ------------------------------------
 
 In the first sign-off run, 2 of the 30 mismatch samples of the trim search at ss_cold gave no figure. Sample 23 stopped with "Timestep too small" at 172 ns in a DUT run, and sample 16 was refused because its log held the convergence warning "source stepping failed", which ngspice had recovered from. The bench scripts now pass over the warnings of convergence aids that give way to the next one, and rerun a deck once at half the time step when ngspice reports "Timestep too small". The other 58 samples placed every offset between 0.89% and 1.10% (codes 1 to 14).
+
+Offset spread dominated by the light stages' pfets
+--------------------------------------------------
+
+The first ring's 60 mismatch samples at ss needed trim codes 1 to 14, and the sigma of the DUT less reference offset at code 1000 was 0.74% at ss_cold and 0.45% at ss_hot (30 fixed-seed samples each, rings alone, schematic), against 0.35%. Each device's threshold was shifted by one sigma of the kit's mismatch model in turn, by altering the ``delvto`` of its inner BSIM4 instance in a rings-alone run, and the contributions were added in quadrature. The light stages' pfets gave 0.60% of the 0.63% total at ss_cold, their nfets 0.17% and the last stage 0.09%, while the release stage, bank, known load and tap buffer together gave under 0.04%. Stage nine alone moved the period by 0.30% per sigma, because its 2 um pfet drove the 4 um by 8 um last stage. Light stages of 3 um and 12 um at 0.53 um brought the sigma to 0.255% and 0.160%, but raised the active current at typical from 0.48 mA to 0.94 mA, over the 0.8 mA limit, since the ring current follows the light stages' width at a fixed length.
+
+Light stages of 1.9 um and 7.6 um at 0.525 um, with the last stage equal to the others, hold the active current at 0.706 mA at typical and the sigma at 0.316% at ss_cold and 0.229% at ss_hot over the same 30 seeds, with chosen codes 5 to 10 and a code margin of at least 5. A first try with 2 um by 8 um stages and the release stage at 26 um and 18 um met the current and the sigma but gave a largest step of 0.311% at ss_cold, because the smaller last stage slowed the edge into the release gates and the heavy node lost fixed load. The release nfets are now 32 um and the pfet on ``s10`` 22 um, while the release pfet, which only holds the heavy node high while the ring is stopped, is 2 um. Uniform widening at 0.5 um also gave 393 MHz at ff_cold, over the 380 MHz budget, which the longer channel corrects.
+
+Merged bank switches were not exact at ss
+-----------------------------------------
+
+Each bit's switch drivers are one inverter pair of 2^k fingers of the unit driver, which gave the same offsets as one driver pair per unit within 0.003 points at tt and ss_cold. Writing each bit's switches the same way was also tried. It matched at tt but not at ss_cold, where the kit's corner threshold shift depends on a device's total width, so a merged switch had less resistance than its units and the larger weights grew by about 0.8% (carry step 0.255% against 0.250%). The switches stay one device per unit.
+
+Known load below its window at ss_cold
+--------------------------------------
+
+With the first ring and its load of two 1.5 um by 0.8 um gates, the free-running shift at code 1000 and ss_cold was 0.212 points, under the 0.22 point budget (rings alone, schematic). With the present ring a gate pair of 1.4 um by 0.8 um gives 0.232 to 0.273 points over the five corners (rings alone, code nearest 1%, schematic).
+
+Trim steps at ff_cold scatter with the time step
+------------------------------------------------
+
+At ff_cold (338 MHz) the steps between adjacent codes read 0.173 to 0.220% at a 20 ps time step, while a 10 ps step gave 0.191 to 0.201% on the codes tried. About 0.02 points of the scatter is numerical. At ss_cold the offsets at codes 7 and 8 moved by at most 0.0015 points from 20 ps to 10 ps, and by 0.01 to 0.03 points at 30 and 40 ps, so no longer time step is used.
+
+Ring frequency followed the source of its release input
+-------------------------------------------------------
+
+The first rings-alone runs drove each ring's release input from a pin source through 1 kOhm, while the macro drives it from the enable block. A ring's offset from those runs was 0.889% at code 1000 and typical, but both rings running in the macro gave 0.808%, as did each ring alone in the macro (wide headers, 1.2 us runs, schematic). With a 10 Ohm source the reference period moved by 0.27%. The heavy node couples into the release gates of the NAND stage through their overlap, so the release line bounces at every edge of the heavy node by an amount set by whatever drives it, and the two rings' release lines are loaded differently in the macro. Each ring now drives its release gates from its own two-inverter buffer on its rail. With it, the offset from a 1 kOhm and a 10 Ohm source differed by 0.003 points, and the coupled offset (0.870%) lay within 0.01 points of the rings-alone one (0.878 to 0.881%).
+
+Rings alone saw a higher rail than in measure mode
+--------------------------------------------------
+
+A ring running alone draws only its own current through the joined headers, while in measure mode both rings do. The reference carries about 4.5 more trim units than the DUT, so the two rings' currents differ by about 16 uA, and a ring alone sees its rail higher than the other ring alone by 16 uA times the headers' parallel resistance. With two 200 um headers (13 Ohm in parallel at ss_cold) and 0.23 points per mV at ss_cold, that put about 0.05 points, 5 counts, between the rings-alone offset and the count. Each header is now a 200 um precharge switch and an 800 um main switch (2.6 Ohm in parallel at ss_cold, about 0.01 points). The main switch closes only once the rail detector has tripped, so it adds at most 3.7 mA to the wake peak, which the precharge switch still sets (20.9 mA at typical). The headers now draw 153 nA of the 161 nA power-down current at ff_hot (transient after the rails are discharged, schematic).
+
+Rings released before their rails were up
+-----------------------------------------
+
+The first enable detected each rail with an inverter on ``avdd``, which trips near 70% of ``avdd``. At ss_cold and ff_cold the rings were released before their rails reached 95%, at ff_cold at 72% of ``avdd`` and 17 ns early. The headers settle with a tail of about 5 ns (43 Ohm at ss_cold and 65 Ohm at ff_cold for 200 um into 114 pF), so the last few percent take 15 to 20 ns. Each rail now has a detector that compares the rail with ``avdd`` through two lvt pfets of 1.5 to 1 width on equal long-channel sinks, which trips within 30 to 75 mV of ``avdd`` at every corner and sets a latch, followed by a settling delay of two current-starved stages. The releases come 10 to 28 ns after the rails reached 95% (wake decks of the enable at the five corners, schematic). The sinks run only until the latch sets.
+
+A short low pulse on en skipped the settling delay
+--------------------------------------------------
+
+Without further care a 0.5 ns low pulse on ``en`` at ff_hot brought the DUT release back 0.3 ns after ``en`` returned, because the pulse cleared the latch but not the delay stages. A clear stretch now empties a hold node at once when ``en`` falls and refills it over a few ns, and clears every latch and delay stage from it. A 0.5 ns and a 2 ns pulse at ff_hot and ss_cold restart the whole sequence.
+
+Rail join too narrow
+--------------------
+
+A join of 1800 um of hvt pfet left a mean ``vdut`` less ``vref`` of 0.040 mV at typical and 0.033 mV at ss_cold in measure mode, over the 0.03 mV row. The join is now 4000 um (1.27 Ohm at ss_cold) and the difference is 0.014 to 0.023 mV at the five corners. A standard-threshold pfet was only about 15% lower in resistance and leaked 300 uA at ff_hot from the running DUT rail into the discharged reference rail in stress.
 
 Runs outside CI
 ---------------

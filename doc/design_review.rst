@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below is a case that failed on the plan as first written, with the fix that the design now carries and the bench or test that covers it. A later reading of the plan added cases R12 to R15. Status says whether the covering test exists in the project now or is still to come.
+The plan was read against the specification by reviewers who had no part in it. Each finding below is a case that failed on the plan as first written, with the fix that the design now carries and the bench or test that covers it. A later reading of the plan added cases R12 to R15, and a reading of the stress-mode plan, with short simulations of a ring behind a resistor and of the header, added R16 to R20. Status says whether the covering test exists in the project now or is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - R12
      - Both rings share ``vring`` and one enable, so they age alike and a drift common to both leaves the count near 100.
      - high
-     - Not fixed yet. A stress mode that powers and runs the DUT ring alone between counts needs its own header section and a further review.
-     - Listed as open in the pending list.
+     - A ``stress`` pin runs the DUT ring alone on its own rail while the reference rail is switched off and discharged, and the counter holds its measurement state with ``count`` kept.
+     - ``count`` bench at every corner: stress_rail_mv, stress_valid_us and stress_error_counts, each a row of the project's own. Exists. The ageing run that shifts the DUT pfets alone is listed in ``signoff/pending`` until it is recorded.
    * - R13
      - A bubble at the falling transition of ``q`` (1 1 0 1 0 0) holds a rising edge that a hold-off started only at taken edges would take, halving the count.
      - high
@@ -87,3 +87,28 @@ The plan was read against the specification by reviewers who had no part in it. 
      - high
      - After a 255 report the next taken edge only starts a new count and reports nothing, and 255 repeats every 255 periods with no edge.
      - Directed counter tests with a 286-period beat from wake-up and in steady state. Exists.
+   * - R16
+     - With a header a ring, the rings' unequal currents put about 0.54 mV between the rails at ss_cold, 0.12 points of offset, and the known load alone shifts the offset by a further 0.025 points.
+     - high
+     - A rail join of under 3 Ohm at ss_cold ties ``vdut`` to ``vref`` in measure mode and opens in stress and power-down. Rings-alone runs use the same headers and join.
+     - ``idd`` bench rail_difference_mv at every corner, a row of the project's own at most 0.03 mV. Exists.
+   * - R17
+     - A counter reset by ``stress`` clears ``count``, so a host that reads after its measure window reads 0.
+     - medium
+     - ``stress`` holds the measurement state in reset and ``valid`` low, and only ``en`` low clears ``count``.
+     - Directed counter tests with ``stress`` raised mid-count, after a valid count and dropped again, and the bridge test with ``stress`` through the wrapper. Exist.
+   * - R18
+     - The first cut released the rings 7 ns after ``en`` with the rail at 0.69 V of 1.95 V at ff_cold.
+     - medium
+     - Each ring is released from a rail detector and a settling delay, at least 5 ns after its rail has reached 95% of ``avdd``.
+     - ``idd`` bench release_rail_pct (a row of the project's own, at least 95%) and release_after_95_ns at every corner. Exists.
+   * - R19
+     - Rails discharged at every power-down draw the headers' saturation current at wake, 37 mA for two 125 um headers at ff_cold.
+     - low
+     - The rails charge one after the other (``vdut`` first), each through a narrow precharge switch, and the wide main switch of each header closes only once its rail is up.
+     - ``idd`` bench wake_peak_ma at every corner, a row of the project's own at most 40 mA. Exists.
+   * - R20
+     - The first cut's benches with a separate stress bench, the faults and the new benches add up to about 8 CPU-hours, beyond a 2-core machine's CI limit.
+     - medium
+     - The stress sequence runs inside the count bench, the load bench takes both settings in one run, whole-circuit runs stop once their last count is in, rings-alone runs stop at their last edge, each bit's switch drivers are one sized driver, and the search runs no code twice.
+     - CI prints each bench's ngspice run time and the total CPU and wall time of the run.

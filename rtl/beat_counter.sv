@@ -2,15 +2,19 @@
 
 module beat_counter (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       en,
+    input  logic       stress,
     input  logic       q,
     output logic [7:0] count,
     output logic       valid
 );
 
     // reset release synchroniser
+    logic       rst_n;
     logic [1:0] release_sync;
     logic       sync_rst_n;
+
+    assign rst_n = en & ~stress;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) release_sync <= 2'b00;
@@ -108,14 +112,16 @@ module beat_counter (
 
     // outputs
     always_ff @(posedge clk or negedge sync_rst_n) begin
-        if (!sync_rst_n) begin
-            count <= 8'd0;
-            valid <= 1'b0;
-        end else begin
-            valid <= report;
-            if (report)
-                count <= taken ? periods : 8'd255;
-        end
+        if (!sync_rst_n) valid <= 1'b0;
+        else             valid <= report;
+    end
+
+    // count is cleared only in power-down and holds through stress. Its reset
+    // is released straight from en, which is safe because report stays low
+    // for many cycles after en rises.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en)         count <= 8'd0;
+        else if (report) count <= taken ? periods : 8'd255;
     end
 
 endmodule

@@ -12,11 +12,14 @@ BENCH = ROOT / "tests" / "rtl" / "beat_counter_tb.sv"
 WRAPPER = ROOT / "benches" / "include" / "counter.sp"
 BRIDGE_DECK = ROOT / "tests" / "cases" / "counter_bridge.sp"
 
-DIRECTED_CASES = 21
+DIRECTED_CASES = 25
 CLOCK_PERIOD_NS = 1e9 / 245e6
 BEAT_PERIODS = 100
 # first report: the second taken edge at clk edge 131, plus three cycles
 FIRST_REPORT_EDGE = 134
+# first report after stress: release at clk edge 542, the second taken
+# edge after it at clk edge 731, plus three cycles
+STRESS_REPORT_EDGE = 734
 
 
 def icarus(name):
@@ -112,7 +115,7 @@ def test_bridge(shadow_root, tmp_path, dvdd):
     assert "mismatched" not in log and "Error" not in log, log[-4000:]
 
     values = figures(log)
-    for index in range(1, 5):
+    for index in range(1, 6):
         name = f"count_{index}"
         assert name in values, f"{name} missing:\n{log[-4000:]}"
         assert values[name] == pytest.approx(BEAT_PERIODS, abs=1e-3), name
@@ -124,3 +127,9 @@ def test_bridge(shadow_root, tmp_path, dvdd):
     # bridges and source edges add about 0.1 ns
     lag = values["first_report_ns"] - FIRST_REPORT_EDGE * CLOCK_PERIOD_NS
     assert 0 < lag < 0.3, f"first report {lag:.3f} ns after its clk edge"
+
+    assert values["stress_valid_max"] < 0.1 * float(dvdd)
+    assert values["stress_word_min"] == pytest.approx(BEAT_PERIODS, abs=1e-3)
+    assert values["stress_word_max"] == pytest.approx(BEAT_PERIODS, abs=1e-3)
+    lag = values["stress_report_ns"] - STRESS_REPORT_EDGE * CLOCK_PERIOD_NS
+    assert 0 < lag < 0.3, f"first report after stress {lag:.3f} ns after its clk edge"

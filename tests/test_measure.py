@@ -181,3 +181,50 @@ def test_log_value_takes_the_last_and_refuses_a_missing_name(tmp_path):
     assert measure.log_value(str(log), "code") == 8
     with pytest.raises(measure.MeasurementError):
         measure.log_value(str(log), "offset")
+
+
+def stress_trace(rail_late=0.03, report_during=False, count_after=97):
+    """A stress pulse from 1 to 2 us, the reference rail falling through it, and valid counts around it."""
+    time = numpy.linspace(0, 4e-6, 400001)
+    data = {"time": time}
+    data["stress"] = numpy.where((time > 1e-6) & (time < 2e-6), 1.8, 0.0)
+    # 1.8 V until the stress, then 0.2 V over its first half and rail_late over its second half
+    rail = numpy.where(time < 1e-6, 1.8, numpy.where(time < 1.5e-6, 0.2, rail_late))
+    data["xmacro.vref"] = numpy.where(time > 2e-6, 1.8, rail)
+    starts = [0.5e-6, 3.1e-6] + ([1.7e-6] if report_during else [])
+    data["valid"] = pulses(time, starts, 4e-9)
+    for bit in range(8):
+        level = numpy.where(time < 3e-6, 1.8 * ((100 >> bit) & 1), 1.8 * ((count_after >> bit) & 1))
+        data[f"c{bit}"] = level
+    return data
+
+
+def test_stress_figures_known_trace():
+    figures = dict(count.stress_figures(stress_trace(), 1.0, 1.8, 1.8))
+    assert figures["stress_us"] == pytest.approx(1.0, rel=1e-3)
+    # only the last half of the stress counts, so the 0.2 V of its first half is not seen
+    assert figures["stress_rail_mv"] == pytest.approx(30, rel=1e-3)
+    assert figures["count_after_stress"] == 97
+    assert figures["stress_valid_us"] == pytest.approx(1.1, rel=1e-3)
+    assert figures["stress_error_counts"] == pytest.approx(3.0)
+    # half the offset doubles the beat ratio
+    figures = dict(count.stress_figures(stress_trace(count_after=200), 0.5, 1.8, 1.8))
+    assert figures["stress_error_counts"] == pytest.approx(0.0)
+
+
+def test_stress_figures_take_the_rail_magnitude():
+    figures = dict(count.stress_figures(stress_trace(rail_late=-0.06), 1.0, 1.8, 1.8))
+    assert figures["stress_rail_mv"] == pytest.approx(60, rel=1e-3)
+
+
+def test_stress_figures_refuse_a_count_in_stress_or_no_stress():
+    with pytest.raises(measure.MeasurementError):
+        count.stress_figures(stress_trace(report_during=True), 1.0, 1.8, 1.8)
+    data = stress_trace()
+    data["stress"] = numpy.zeros_like(data["time"])
+    with pytest.raises(measure.MeasurementError):
+        count.stress_figures(data, 1.0, 1.8, 1.8)
+    data = stress_trace()
+    data["valid"] = numpy.where(data["time"] < 2e-6, data["valid"], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        count.stress_figures(data, 1.0, 1.8, 1.8)

@@ -1,4 +1,6 @@
 * whole macro, pins through real source impedances
+* klu is about a tenth faster than the default solver here and gives the same offsets within 0.0001 points
+.options klu
 .include $ROOT/circuits/kinbeat.sp
 
 * supplies
@@ -9,6 +11,8 @@ cavdd avdd 0 100p
 * pins
 ven en_source 0 pulse(0 {vdd} 20n 100p 100p 1 2)
 ren en_source en 1k
+vstress stress_source 0 pwl(0 0 1 0)
+rstress stress_source stress 1k
 vpin_trim3 pin_trim3_source 0 {vdd}
 rpin_trim3 pin_trim3_source pin_trim3 1k
 vpin_trim2 pin_trim2_source 0 0
@@ -17,7 +21,7 @@ vpin_trim1 pin_trim1_source 0 0
 rpin_trim1 pin_trim1_source pin_trim1 1k
 vpin_trim0 pin_trim0_source 0 0
 rpin_trim0 pin_trim0_source pin_trim0 1k
-vpin_tload pin_tload_source 0 0
+vpin_tload pin_tload_source 0 pwl(0 0 1 0)
 rpin_tload pin_tload_source pin_tload 1k
 
-xmacro avdd 0 en pin_trim3 pin_trim2 pin_trim1 pin_trim0 pin_tload q ref_clk kinbeat
+xmacro avdd 0 en stress pin_trim3 pin_trim2 pin_trim1 pin_trim0 pin_tload q ref_clk kinbeat

@@ -3,28 +3,35 @@
 module beat_counter_tb;
 
     // Cycle numbers are counted from the internal release, the second clk
-    // edge after rst_n rises. An edge at cycle e is the clk edge at which the
-    // synchroniser first captures the new level of q, and its report is
-    // expected LATENCY cycles later.
+    // edge after en rises or stress falls. An edge at cycle e is the clk edge
+    // at which the synchroniser first captures the new level of q, and its
+    // report is expected LATENCY cycles later.
     localparam int LATENCY = 3;
     localparam int MAX_EVENTS = 64;
     localparam int MAX_CYCLES = 40000;
 
+    // en starts high so that the first power-down is a falling edge, which
+    // the asynchronous resets need in simulation
     logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       en = 1'b1;
+    logic       stress = 1'b0;
     logic       q = 1'b0;
     logic [7:0] count;
     logic       valid;
 
     beat_counter dut (
         .clk(clk),
-        .rst_n(rst_n),
+        .en(en),
+        .stress(stress),
         .q(q),
         .count(count),
         .valid(valid)
     );
 
-    always #1.25 clk = ~clk;
+    // clk stops low while clock_on is clear, as the reference ring does in stress
+    bit clock_on = 1'b1;
+
+    always #1.25 clk = ~clk & clock_on;
 
     // stimulus and expected reports
     int  toggles[MAX_EVENTS];
@@ -81,6 +88,13 @@ module beat_counter_tb;
         errors++;
     endtask
 
+    task automatic expect_outputs(input string name, input string moment,
+                                  input bit valid_expected, input int count_expected);
+        if (valid !== valid_expected || count !== count_expected[7:0])
+            note(name, $sformatf("%s expected valid=%b count=%0d, seen valid=%b count=%0d",
+                                 moment, valid_expected, count_expected, valid, count));
+    endtask
+
     task automatic finish_case(input string name);
         if (errors == 0) passed++;
         else begin
@@ -89,15 +103,35 @@ module beat_counter_tb;
         end
     endtask
 
-    // reset, then release with q at the given level
+    // power-down, then release with q at the given level
     task automatic start(input bit start_level);
         @(negedge clk);
-        rst_n = 1'b0;
+        en = 1'b0;
         level = start_level;
         q = level;
         repeat (4) @(negedge clk);
-        rst_n = 1'b1;
+        en = 1'b1;
         cycle = -2;
+    endtask
+
+    // stress between clk edges
+    task automatic raise_stress(input string name, input int held);
+        #0.3 stress = 1'b1;
+        #0.01 expect_outputs(name, "at stress", 1'b0, held);
+    endtask
+
+    task automatic stop_clock(input string name, input int periods, input int held);
+        @(negedge clk);
+        clock_on = 1'b0;
+        repeat (periods) begin
+            #2.5;
+            expect_outputs(name, "clk stopped", 1'b0, held);
+        end
+    endtask
+
+    // set between ticks of the clk process so the first rising edge cannot race the caller
+    task automatic restart_clock();
+        #0.3 clock_on = 1'b1;
     endtask
 
     // Run from the current negedge up to the given cycle. Each cycle q is
@@ -151,7 +185,7 @@ module beat_counter_tb;
     end
 
     initial begin
-        @(posedge clk);
+        @(negedge en);
         #0.1 watching = 1'b1;
     end
 
@@ -328,7 +362,7 @@ module beat_counter_tb;
         add_report(356, 100);
         run_case("first edge 256 after release", 1'b0, 400);
 
-        // rst_n dropped while valid is high
+        // en dropped while valid is high
         clear_case();
         add_rise(40);
         add_rise(140);
@@ -341,23 +375,15 @@ module beat_counter_tb;
         next_report = 0;
         held = 0;
         run_until("reset mid-count", 240 + LATENCY, next_toggle, next_report, held);
-        if (valid !== 1'b1 || count !== 8'd100)
-            note("reset mid-count", $sformatf("before reset expected valid=1 count=100, seen valid=%b count=%0d",
-                                              valid, count));
-        #0.3 rst_n = 1'b0;
-        #0.01;
-        if (valid !== 1'b0 || count !== 8'd0)
-            note("reset mid-count", $sformatf("at reset expected valid=0 count=0, seen valid=%b count=%0d",
-                                              valid, count));
+        expect_outputs("reset mid-count", "before reset", 1'b1, 100);
+        #0.3 en = 1'b0;
+        #0.01 expect_outputs("reset mid-count", "at reset", 1'b0, 0);
         for (int i = 0; i < 6; i++) begin
             @(posedge clk);
-            #0.3;
-            if (valid !== 1'b0 || count !== 8'd0)
-                note("reset mid-count", $sformatf("in reset expected valid=0 count=0, seen valid=%b count=%0d",
-                                                  valid, count));
+            #0.3 expect_outputs("reset mid-count", "in reset", 1'b0, 0);
         end
         @(negedge clk);
-        rst_n = 1'b1;
+        en = 1'b1;
         cycle = -2;
         toggle_total = 0;
         report_total = 0;
@@ -375,6 +401,117 @@ module beat_counter_tb;
         if (next_report != report_total)
             note("reset mid-count", "reports missing after release");
         finish_case("reset mid-count");
+
+        // q keeps its 100-period beat through stress, where it would give
+        // reports at 243, 343 and so on
+        clear_case();
+        for (int i = 0; i < 6; i++) add_rise(40 + 100 * i);
+        close_rises(50);
+        add_report(140, 100);
+        start(1'b0);
+        next_toggle = 0;
+        next_report = 0;
+        held = 0;
+        run_until("stress mid-count", 190, next_toggle, next_report, held);
+        raise_stress("stress mid-count", 100);
+        run_until("stress mid-count", 600, next_toggle, next_report, held);
+        if (next_report != report_total)
+            note("stress mid-count", "report before stress missing");
+        @(negedge clk);
+        stress = 1'b0;
+        finish_case("stress mid-count");
+
+        // stress raised while valid is high, with clk running and then stopped
+        clear_case();
+        for (int i = 0; i < 6; i++) add_rise(40 + 60 * i);
+        close_rises(30);
+        add_report(100, 60);
+        start(1'b0);
+        next_toggle = 0;
+        next_report = 0;
+        held = 0;
+        run_until("stress after valid count", 100 + LATENCY, next_toggle, next_report, held);
+        expect_outputs("stress after valid count", "before stress", 1'b1, 60);
+        raise_stress("stress after valid count", 60);
+        run_until("stress after valid count", 400, next_toggle, next_report, held);
+        if (next_report != report_total)
+            note("stress after valid count", "report before stress missing");
+        stop_clock("stress after valid count", 80, 60);
+        stress = 1'b0;
+        restart_clock();
+        finish_case("stress after valid count");
+
+        // After the stress release the rise at 15 lies in the hold-off, the
+        // rise at 120 ends the discarded first beat and 197 the first count.
+        clear_case();
+        add_rise(40);
+        add_rise(140);
+        add_rise(240);
+        close_rises(50);
+        add_report(140, 100);
+        start(1'b0);
+        next_toggle = 0;
+        next_report = 0;
+        held = 0;
+        run_until("stress release", 200, next_toggle, next_report, held);
+        raise_stress("stress release", 100);
+        stop_clock("stress release", 40, 100);
+        stress = 1'b0;
+        cycle = -2;
+        toggle_total = 0;
+        report_total = 0;
+        add_rise(15);
+        add_rise(120);
+        add_rise(197);
+        add_rise(297);
+        close_rises(50);
+        add_report(197, 77);
+        add_report(297, 100);
+        next_toggle = 0;
+        next_report = 0;
+        restart_clock();
+        run_until("stress release", 350, next_toggle, next_report, held);
+        if (next_report != report_total)
+            note("stress release", $sformatf("%0d of %0d reports checked", next_report, report_total));
+        finish_case("stress release");
+
+        // en cycled while stress stays high, so count clears and nothing is released
+        clear_case();
+        for (int i = 0; i < 6; i++) add_rise(40 + 100 * i);
+        close_rises(50);
+        add_report(140, 100);
+        start(1'b0);
+        next_toggle = 0;
+        next_report = 0;
+        held = 0;
+        run_until("power-down in stress", 160, next_toggle, next_report, held);
+        raise_stress("power-down in stress", 100);
+        run_until("power-down in stress", 200, next_toggle, next_report, held);
+        #0.3 en = 1'b0;
+        #0.01 expect_outputs("power-down in stress", "at power-down", 1'b0, 0);
+        held = 0;
+        run_until("power-down in stress", 210, next_toggle, next_report, held);
+        en = 1'b1;
+        run_until("power-down in stress", 560, next_toggle, next_report, held);
+        if (next_report != report_total)
+            note("power-down in stress", "report before stress missing");
+        stress = 1'b0;
+        cycle = -2;
+        toggle_total = 0;
+        report_total = 0;
+        add_toggle(20);
+        add_rise(70);
+        add_rise(170);
+        add_rise(270);
+        close_rises(50);
+        add_report(170, 100);
+        add_report(270, 100);
+        next_toggle = 0;
+        next_report = 0;
+        run_until("power-down in stress", 300, next_toggle, next_report, held);
+        if (next_report != report_total)
+            note("power-down in stress", $sformatf("%0d of %0d reports checked", next_report, report_total));
+        finish_case("power-down in stress");
 
         if (unknown_seen == 0) passed++;
         else begin
