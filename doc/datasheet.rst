@@ -6,13 +6,54 @@ Kinbeat measures the frequency of a DUT ring oscillator against an identical ref
 Operation
 ---------
 
-While ``en`` is low, an hvt PMOS header cuts the rail ``vring`` of the rings, banks and sampler, and the output clamps hold ``q`` and ``ref_clk`` low. When ``en`` rises the header charges ``vring`` and its 225 pF decap, and 7 to 22 ns later (fast cold to slow hot) ``en_ring`` releases both rings in the same instant. The rings start in phase, so the phase difference grows from zero by the offset every cycle.
+Each ring sits on its own rail (``vdut``, ``vref``), fed from ``avdd`` by a header of hvt PMOS switches, 1000 um a rail, with a 114 pF decap and an NMOS discharge switch that holds the rail at ``avss`` whenever the header is off. A rail join of 4000 um of hvt PMOS ties the two rails together in measure mode, so both rings run from one supply with 225 pF of decap, and opens in stress and power-down. The sampler, the clock buffer and the reference tap buffer are on ``vref``.
 
-The counter resynchronises ``q`` on ``ref_clk`` and takes a rising edge of ``q`` only when the previous edge of ``q``, either way, lies 16 or more periods before it. Bubbles near both transitions, where the two ring edges lie within the sampler's window, are therefore never taken. A count is the number of ``ref_clk`` periods between two taken edges. The interval from reset release to the first taken edge is the first beat after wake-up and is discarded, so the first valid count is about two beats after release. ``count`` is updated three ``ref_clk`` periods after the taken edge that ends it, and ``valid`` is high for that one period.
+.. list-table::
+   :header-rows: 1
+
+   * - ``en``
+     - ``stress``
+     - Mode
+     - DUT ring
+     - Reference ring, sampler, clock buffer
+     - Rail join
+     - Counter
+   * - 0
+     - any
+     - power-down
+     - off, rail discharged
+     - off, rail discharged
+     - open
+     - cleared, ``count`` reads 0
+   * - 1
+     - 0
+     - measure
+     - running
+     - running
+     - closed
+     - counting
+   * - 1
+     - 1
+     - stress
+     - running
+     - off, rail discharged
+     - open
+     - held, ``valid`` low, ``count`` kept
+
+When ``en`` rises, ``vdut`` is charged first through a 200 um precharge switch of its header. A detector that compares the rail with ``avdd`` trips once the rail is within 30 to 75 mV of ``avdd``, closes the header's 800 um main switch and, after a settling delay, releases the DUT ring, 10 to 28 ns after its rail has reached 95% of ``avdd``. In measure mode ``vref`` is then charged in the same way, and the reference ring is released together with the closing of the rail join. The rails charge one after the other, so the wake peak of ``avdd`` is the precharge switch's current into one discharged decap. ``q`` and ``ref_clk`` are held low by the output clamps until the reference ring is released.
+
+When ``stress`` rises, the reference header opens, the join opens and the reference ring stops within a few ns, and the discharge switch takes ``vref`` to ``avss``. The DUT ring keeps running at its own frequency, so its devices see the switching stress of logic in use, while the reference ring, the sampler and the clock buffer see no bias. Both tap buffers are held low while the reference is stopped, so no DUT signal drives the unpowered ``vref``. When ``stress`` falls, ``vref`` is charged, the join closes and the reference ring starts at an arbitrary phase of the running DUT ring.
+
+The counter resynchronises ``q`` on ``ref_clk`` and takes a rising edge of ``q`` only when the previous edge of ``q``, either way, lies 16 or more periods before it. Bubbles near both transitions, where the two ring edges lie within the sampler's window, are therefore never taken. A count is the number of ``ref_clk`` periods between two taken edges. The interval from the release of the counter to the first taken edge is discarded, so the first valid count is at most two beats and a hold-off after the release, both after power-down and after stress. ``count`` is updated three ``ref_clk`` periods after the taken edge that ends it, and ``valid`` is high for that one period.
 
 If 255 periods pass without a taken edge, 255 is reported, again every 255 periods while no edge comes. The next taken edge after a 255 report only starts a new count, so a long beat never yields a short count.
 
-The counter's reset is asserted by ``en`` low and released through two flip-flops on ``ref_clk``. ``ref_clk`` rises about half a reference period after the sampler's clock, so ``q`` is stable when the counter samples it.
+``en`` low clears the counter. ``stress`` high holds its release synchroniser, hold-off, period count and first-beat flag in reset and ``valid`` low, while ``count`` keeps the last valid count. Both are asynchronous and released through two flip-flops on ``ref_clk``. ``ref_clk`` rises about half a reference period after the sampler's clock, so ``q`` is stable when the counter samples it.
+
+Use by a host
+-------------
+
+The host keeps the macro in stress mode, with ``en`` and ``stress`` high, for as long as it wants the DUT ring to age. To measure, it drops ``stress``, waits for the first ``valid`` pulse (at most 2.5 us) and takes one or more counts, then raises ``stress`` again. The count stays on ``count`` through the stress, so it can be read at any time. The measure windows should be short against the stress time, a few microseconds now and then, because the reference ring ages while it runs. ``en`` low powers the macro down and clears ``count``.
 
 Pins
 ----
@@ -32,6 +73,9 @@ Pins
    * - en
      - input
      - 1 runs, 0 is power-down, asynchronous
+   * - stress
+     - input
+     - 1 runs the DUT ring alone with the reference switched off, 0 measures, asynchronous, acts only while ``en`` is high
    * - trim[3:0]
      - input
      - DUT trim code, static while ``en`` is high
@@ -40,13 +84,13 @@ Pins
      - 1 switches the known load onto the DUT ring, 0 in use
    * - count[7:0]
      - output
-     - last valid count, held until the next one, 0 after reset
+     - last valid count, held until the next one and through stress, 0 after power-down
    * - valid
      - output
      - one ``ref_clk`` period high when ``count`` is updated
    * - ref_clk
      - output
-     - buffered reference ring, for a host that captures ``count``
+     - buffered reference ring, for a host that captures ``count``, low outside measure mode
 
 Reading the count
 -----------------
@@ -79,7 +123,7 @@ The host sets each code in turn with ``tload`` low and then high, and accepts a 
 Self-test
 ---------
 
-``tload`` switches a gate load of an nfet and a pfet (1.5 um by 0.8 um each) onto the DUT ring's heavy node, which lowers its offset by 0.2 to 0.3 points at every corner. Two valid counts are averaged with ``tload`` low and two with ``tload`` high, and the difference of the two offsets is compared with the free-running shift.
+``tload`` switches a gate load of an nfet and a pfet (1.4 um by 0.8 um each) onto the DUT ring's heavy node, which lowers its offset by 0.2 to 0.3 points at every corner. Two valid counts are averaged with ``tload`` low and two with ``tload`` high, and the difference of the two offsets is compared with the free-running shift.
 
 Characteristics
 ---------------

@@ -3,21 +3,29 @@
 Kinbeat is a beat-frequency degradation monitor for SKY130, built as a hard macro for an automotive controller. It reports in-field drift of its transistors without a tester. A DUT ring oscillator runs about 1% faster than an identical reference ring, a transmission-gate flip-flop samples the DUT ring on the reference ring's edges, and a counter clocked by the reference ring counts reference periods per beat period. One count is 0.01 percentage points of frequency offset at a 1% offset, and ageing of the DUT ring raises the count.
 
 ```
- en ──► enable ──┬─► en_b ──► header (hvt PMOS) ──► vring ──────────────────┐
-                 └─► en_ring (delayed) ─┬───────────────┐                    │
- trim[3:0] ───────────┐                 │               │      matched core  │
- tload ──────────┐    │   ┌─────────────▼──────┐  ┌─────▼──────────────┐     │
-                 │    └──►│ DUT ring, n0:      │  │ REF ring, n0:      │◄────┘
-                 └───────►│ trim bank, load    │  │ bank at 1100,      │
-                          └─────────┬──────────┘  │ load held off      │
-                                tap buffer         └─────────┬──────────┘
-                                    │ d                  tap buffer
-                                    └──► TG master-slave DFF ◄── ck ┤
-                                               │ q                  └─► clock buffer ─► clamp ─► ref_clk
-                                             clamp
-                                               ▼
-                 beat counter (SystemVerilog, clocked by ref_clk) ─► count[7:0], valid
+ en, stress ─► enable ─┬─► header_dut (precharge, main) ─► vdut ─┬─ rail join (closed in measure) ─┬─ vref ◄─ header_ref ◄─┐
+                       ├─► join_b ───────────────────────────────┘                                 │                        │
+                       ├─► en_ring_dut, en_ring_ref (released once each rail is up) ───────────────┼────────────────────────┘
+ trim[3:0] ─────┐      │        ┌──────────────────┐                      ┌──────────────────┐      │
+ tload ───────┐ └──────┼───────►│ DUT ring, n0:    │ on vdut              │ REF ring, n0:    │ on vref
+              └────────┼───────►│ trim bank, load  │                      │ bank at 1100,    │
+                       │        └────────┬─────────┘                      │ load held off    │
+                       └──► tap buffers, enabled with the reference       └────────┬─────────┘
+                                         │ d                                       │
+                                         └──► TG master-slave DFF (on vref) ◄── ck ┤
+                                                      │ q                          └─► clock buffer ─► clamp ─► ref_clk
+                                                    clamp
+                                                      ▼
+      beat counter (SystemVerilog, clocked by ref_clk; en low clears it, stress high holds it) ─► count[7:0], valid
 ```
+
+Between measurements the host keeps the macro in stress mode. The DUT ring then runs alone on its own rail while the reference rail is switched off and discharged, so only the DUT ring ages. In measure mode a rail join ties the two rails together and both rings run from the same supply.
+
+| en | stress | mode | DUT ring | reference ring, sampler, clock buffer | rail join | counter |
+|---|---|---|---|---|---|---|
+| 0 | any | power-down | off, rail discharged | off, rail discharged | open | cleared |
+| 1 | 0 | measure | running | running | closed | counting |
+| 1 | 1 | stress | running | off, rail discharged | open | held, `valid` low, `count` kept |
 
 ## Results
 
@@ -47,7 +55,7 @@ The jitter of the beat bench is an estimate: ngspice devices are silent in trans
 The machine needs ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, Python 3 and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. These two commands do all the set-up:
 
 ```
-make count    # the whole circuit wakes and measures two counts at typical
+make count    # at typical, the whole circuit wakes, counts, runs 1 us of stress and counts again
 make test     # installs the test packages and runs the project's own tests
 ```
 
@@ -60,11 +68,12 @@ make test     # installs the test packages and runs the project's own tests
 | avdd, avss | supply | 1.6 to 1.95 V, the analog core |
 | dvdd, dvss | supply | 1.6 to 1.95 V, the counter |
 | en | input | 1 runs, 0 is power-down; asynchronous |
+| stress | input | 1 runs the DUT ring alone with the reference switched off, 0 measures; asynchronous, acts only while `en` is high |
 | trim[3:0] | input | DUT trim code, static while `en` is high |
 | tload | input | 1 switches the known load onto the DUT ring (self-test), 0 in use |
-| count[7:0] | output | last valid count, held until the next one |
+| count[7:0] | output | last valid count, held until the next one and through stress, 0 after power-down |
 | valid | output | one `ref_clk` period high when `count` is updated |
-| ref_clk | output | buffered reference ring, for a host that captures `count` |
+| ref_clk | output | buffered reference ring, for a host that captures `count`; low outside measure mode |
 
 ## Layout of the project
 
