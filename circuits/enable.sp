@@ -13,7 +13,9 @@ xp2 stress_n stress avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 ad=0.243
 * en falling empties en_hold at once and en rising refills it over a few ns, so even a short low
 * pulse on en holds the clear long enough to reset both delays and latches
 xn3 en_hold en_n avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp3 en_hold en_n avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the kit's hvt pfet at 0.42 um by 0.5 um leaks 0.6 uA with its gate off at ss 1.6 V 125 C, other sizes
+* about 10 pA, so this pullup is 0.42 um by 1 um
+xp3 en_hold en_n avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1 avss en_hold avss avss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn4 en_clear en_hold avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp4 en_clear en_hold avdd avdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

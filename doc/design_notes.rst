@@ -108,7 +108,7 @@ A join of 1800 um of hvt pfet left a mean ``vdut`` less ``vref`` of 0.040 mV at 
 Runs outside CI
 ---------------
 
-These runs are the ``records`` make target, with the schematic and the counter's RTL.
+These runs are the ``records`` make target, with the schematic and the counter's RTL. The rows below were run on the first cut, with both rings on one rail and before the stress mode, the wide headers and the ring resize. They have not been repeated on the present circuits. The crossings, the ageing run and the wake after power-down at ff_hot on the present circuits are still to be recorded and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
