@@ -128,7 +128,7 @@ Self-test
 Characteristics
 ---------------
 
-The figures are from one whole sign-off run (``make signoff``) of the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated. No figure is from an extracted layout yet.
+The figures are from one run of ``.ci/run`` on a clean clone of commit 7f83732, whose circuits, benches and configuration are unchanged since. They are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated. The matched core is not drawn yet, so no figure is from an extracted layout, and the rows that the specification binds on extracted transistors are met on the schematic with extraction pending.
 
 .. list-table::
    :header-rows: 1
@@ -138,51 +138,89 @@ The figures are from one whole sign-off run (``make signoff``) of the schematic 
      - Range over the five corners
      - Limit
    * - Ring frequency, DUT at code 1000
-     - 238.3 MHz
-     - 161.1 to 335.8 MHz
+     - 240.3 MHz
+     - 162.4 to 335.7 MHz
      - 100 to 400 MHz
    * - Trim step between adjacent codes
-     - 0.19 to 0.23%
-     - 0.17 to 0.26%
+     - 0.20 to 0.25%
+     - 0.17 to 0.28%
      - at most 0.3%
    * - Code nearest 1% (no mismatch)
-     - 0111, 1.02%
-     - 0110 to 0111
-     -
+     - 0111, 1.06%
+     - 0110 to 1000
+     - 
+   * - Offset after trim, 30 mismatch samples at ss_cold and ss_hot
+     - 
+     - 0.885 to 1.121%, codes 5 to 10
+     - 0.8 to 1.2%
+   * - Sigma of the offset at code 1000, 30 mismatch samples
+     - 
+     - 0.21% (ss_hot) to 0.31% (ss_cold)
+     - at most 0.35%
    * - Known-load shift
-     - 0.262 points
-     - 0.218 to 0.288 points
+     - 0.264 points
+     - 0.235 to 0.276 points
      - 0.2 to 0.3 points
    * - Known-load measured less free-running shift
-     - 0.0014 points
-     - at most 0.0027 points
+     - 0.0013 points
+     - at most 0.0055 points
      - at most 0.03 points
    * - First valid count less free-running beat ratio
-     - 1.0 counts
-     - 0.15 to 1.0 counts
+     - 0.21 counts
+     - 0.21 to 1.70 counts
      - at most 2 counts
    * - Count time at the code nearest 1%
-     - 0.44 us
-     - 0.29 to 0.64 us
+     - 0.41 us
+     - 0.33 to 0.71 us
      - at most 1 us (slow corners)
    * - Power-down release to first valid count
      - 0.88 us
-     - 0.60 to 1.17 us
+     - 0.49 to 1.32 us
      - at most 2.5 us
-   * - Analog supply current, running
-     - 0.476 mA
-     - 0.28 to 0.76 mA
+   * - Stress falling to first valid count
+     - 0.75 us
+     - 0.42 to 1.20 us
+     - at most 2.5 us
+   * - First valid count after stress less free-running beat ratio
+     - 0.79 counts
+     - 0.57 to 1.70 counts
+     - at most 2 counts
+   * - Reference rail, last half of 1 us of stress
+     - 0.027 mV
+     - at most 0.12 mV
+     - at most 50 mV
+   * - Peak avdd current at wake
+     - 20.8 mA
+     - 10.9 to 20.8 mA
+     - at most 40 mA
+   * - Release after the rail reached 95% of avdd
+     - 15.1 ns
+     - 10.3 to 28.0 ns
+     - at least 5 ns
+   * - Mean vdut less vref in measure mode
+     - 0.015 mV
+     - 0.012 to 0.020 mV
+     - at most 0.03 mV
+   * - Analog supply current, measure mode
+     - 0.707 mA
+     - 0.43 to 1.05 mA
      - at most 0.8 mA at typical
+   * - Analog supply current, stress mode
+     - 0.344 mA
+     - 0.22 to 0.50 mA
+     - 
    * - Analog supply current, power-down
-     - 0.07 nA
-     - at most 16.6 nA (ff, 1.95 V, 125 C)
+     - 1.4 nA
+     - at most 314 nA (ff, 1.95 V, 125 C)
      - at most 500 nA
    * - Offset moved by a 100 mV supply step
-     - 0.030 points
-     - 0.008 to 0.056 points
+     - 0.011 points
+     - 0.008 to 0.042 points
      - 0.02 points (stretch, not met)
 
-The plots are made by ``doc/plots.py`` from the same run. The first shows the free-running offset of every DUT code at the five corners, and the second the wake at typical with its two valid counts.
+Four consecutive counts at typical with ring jitter injected read 95, 94, 95 and 95 against a free-running beat ratio of 94.21, a worst error of 0.79 counts against the limit of 2. The jitter is an estimate, because ngspice devices are silent in transient: seeded current sources sized from a ``.noise`` run of single ring stages stand in for it.
+
+The plots are made by ``doc/plots.py`` from the same run. The first shows the free-running offset of every DUT code at the five corners, and the second the wake at typical with its first valid count, 1 us of stress and the first valid count after it.
 
 .. image:: trim_offset.png
 
@@ -191,5 +229,4 @@ The plots are made by ``doc/plots.py`` from the same run. The first shows the fr
 Limitations
 -----------
 
-Both rings share one header and one enable, so ageing that is common to both rings leaves the count near its trimmed value. A stress mode that runs the DUT ring alone between counts is not designed yet. The telegraph-trap estimator, the Python model and the layout of the matched core are not built yet.
-
+The count does not carry the sign of the offset, so a DUT that ages past the reference reads as a smaller positive offset. The reference ring ages during the measure windows, so they must stay short against the stress time. The headers' leakage dominates the power-down current at the hot fast corner. The telegraph-trap estimator, the Python model, the counter's flow and the layout of the matched core are not built yet.

@@ -56,7 +56,7 @@ A wake run at ss_cold printed four lines "Error: time reversal ... in Icarus Shi
 Two mismatch samples lost at ss_cold
 ------------------------------------
 
-In the first sign-off run, 2 of the 30 mismatch samples of the trim search at ss_cold gave no figure. Sample 23 stopped with "Timestep too small" at 172 ns in a DUT run, and sample 16 was refused because its log held the convergence warning "source stepping failed", which ngspice had recovered from. The bench scripts now pass over the warnings of convergence aids that give way to the next one, and rerun a deck once at half the time step when ngspice reports "Timestep too small". The other 58 samples placed every offset between 0.89% and 1.10% (codes 1 to 14).
+In the first sign-off run, 2 of the 30 mismatch samples of the trim search at ss_cold gave no figure. Sample 23 stopped with "Timestep too small" at 172 ns in a DUT run, and sample 16 was refused because its log held the convergence warning "source stepping failed", which ngspice had recovered from. The bench scripts now pass over the warnings of convergence aids that give way to the next one, and rerun a deck once at half the time step when ngspice reports "Timestep too small". The other 58 samples placed every offset between 0.89% and 1.10% (codes 1 to 14). The bench scripts now fail on "source stepping failed" and on a transient operating point, which leaves the sampler's latches anywhere, rather than passing over them, and they keep the log of a failed attempt beside its retry. The two samples were not rerun on the first cut's circuits, which have since changed. In the CI run of commit 7f83732 on the present circuits every one of the 60 samples gave a figure with no retry, between 0.885% and 1.121%.
 
 Offset spread dominated by the light stages' pfets
 --------------------------------------------------
@@ -88,7 +88,7 @@ The first rings-alone runs drove each ring's release input from a pin source thr
 Rings alone saw a higher rail than in measure mode
 --------------------------------------------------
 
-A ring running alone draws only its own current through the joined headers, while in measure mode both rings do. The reference carries about 4.5 more trim units than the DUT, so the two rings' currents differ by about 16 uA, and a ring alone sees its rail higher than the other ring alone by 16 uA times the headers' parallel resistance. With two 200 um headers (13 Ohm in parallel at ss_cold) and 0.23 points per mV at ss_cold, that put about 0.05 points, 5 counts, between the rings-alone offset and the count. Each header is now a 200 um precharge switch and an 800 um main switch (2.6 Ohm in parallel at ss_cold, about 0.01 points). The main switch closes only once the rail detector has tripped, so it adds at most 3.7 mA to the wake peak, which the precharge switch still sets (20.9 mA at typical). The headers now draw 153 nA of the 161 nA power-down current at ff_hot (transient after the rails are discharged, schematic).
+A ring running alone draws only its own current through the joined headers, while in measure mode both rings do. The reference carries about 4.5 more trim units than the DUT, so the two rings' currents differ by about 16 uA, and a ring alone sees its rail higher than the other ring alone by 16 uA times the headers' parallel resistance. With two 200 um headers (13 Ohm in parallel at ss_cold) and 0.23 points per mV at ss_cold, that put about 0.05 points, 5 counts, between the rings-alone offset and the count. Each header became a 200 um precharge switch and an 800 um main switch (2.6 Ohm in parallel at ss_cold, about 0.01 points). The main switch closes only once the rail detector has tripped, so it added at most 3.7 mA to the wake peak, which the precharge switch still sets (20.9 mA at typical), and the headers drew 153 nA of the 161 nA power-down current at ff_hot. In the first whole run with these headers the first valid count at ss_cold read 111 against a free-running beat ratio of 108.82, an error of 2.18 counts against the limit of 2, while the other corners read 0.60 to 1.39 counts (count bench, schematic). The main switch is now 1800 um (1.3 Ohm in parallel at ss_cold), which halves the term again and about doubles the headers' power-down leakage.
 
 Rings released before their rails were up
 -----------------------------------------
@@ -104,6 +104,11 @@ Rail join too narrow
 --------------------
 
 A join of 1800 um of hvt pfet left a mean ``vdut`` less ``vref`` of 0.040 mV at typical and 0.033 mV at ss_cold in measure mode, over the 0.03 mV row. The join is now 4000 um (1.27 Ohm at ss_cold) and the difference is 0.014 to 0.023 mV at the five corners. A standard-threshold pfet was only about 15% lower in resistance and leaked 300 uA at ff_hot from the running DUT rail into the discharged reference rail in stress.
+
+An hvt pfet size that leaks at ss_hot
+-------------------------------------
+
+The first whole run read 607 nA of power-down current at ss_hot, over the 500 nA limit, against 161 nA at ff_hot and 1 nA at typical (idd bench, schematic). The operating point of the enable block in power-down at ss_hot put 600 nA through the weak pullup of the clear stretch, an hvt pfet of 0.42 um by 0.5 um with its gate at ``avdd``. A sweep of the kit's ``pfet_01v8_hvt`` with its gate off at ss 1.6 V 125 C gave 602 nA for exactly that size and 10 to 15 pA for 0.42 um by 0.18, 0.25, 0.35 and 1 um and for widths of 0.55 to 1 um at 0.5 um, so the model of that one size is faulty there. The pullup is now 0.42 um by 1 um, which refills the clear stretch more slowly and so holds the clear a little longer.
 
 Runs outside CI
 ---------------
