@@ -21,5 +21,18 @@ clean:
 records: all
 	signoff sim records/kinbeat_records.toml count_code12 --corner tt
 	signoff sim records/kinbeat_records.toml count_code14 --corner tt
+	signoff sim records/kinbeat_records.toml count_code7 --corner tt
+	signoff sim records/kinbeat_records.toml ageing_code7_10mv --corner tt
+	signoff sim records/kinbeat_records.toml ageing_code7_3mv --corner tt
 	signoff sim records/kinbeat_records.toml wake_after_power_down --corner ss_cold
 	signoff sim records/kinbeat_records.toml wake_after_power_down --corner ff_hot
+	signoff sim records/kinbeat_records.toml ring_crossing --corner ff_1v6_hot
+	signoff sim records/kinbeat_records.toml trim_crossing --corner ff_1v6_hot
+	signoff sim records/kinbeat_records.toml ring_crossing --corner ff_rc_high_cold
+	signoff sim records/kinbeat_records.toml trim_crossing --corner ff_rc_high_cold
+	signoff sim records/kinbeat_records.toml ring_crossing --corner ff_rc_high_hot
+	signoff sim records/kinbeat_records.toml trim_crossing --corner ff_rc_high_hot
+	signoff sim records/kinbeat_records.toml ring_crossing --corner ss_rc_low_cold
+	signoff sim records/kinbeat_records.toml trim_crossing --corner ss_rc_low_cold
+	signoff sim records/kinbeat_records.toml ring_crossing --corner ss_rc_low_hot
+	signoff sim records/kinbeat_records.toml trim_crossing --corner ss_rc_low_hot

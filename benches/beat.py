@@ -8,7 +8,9 @@ import measure
 
 
 SAVED = ["en", "q", "ref_clk", "valid"] + [f"c{bit}" for bit in range(8)]
-SAMPLE = 20e-12
+# held samples every 50 ps keep the white level of .noise up to a few GHz, beyond the stages' own
+# bandwidth; at 20 ps every new sample cut the time step to a few ps and the run cost four times as much
+SAMPLE = 50e-12
 LIGHT_NODES = ["xdut.s1", "xdut.s2", "xdut.s3", "xdut.s4", "dut_ring_tap",
                "xdut.s6", "xdut.s7", "xdut.s8", "xdut.s9", "xdut.s10"]
 

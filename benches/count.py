@@ -78,10 +78,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=int, help="DUT code instead of the one nearest 1%%")
     parser.add_argument("--rewake-ns", type=float, help="run, then power down this long before the counted wake")
+    parser.add_argument("--dut-pfet-shift-mv", type=float,
+                        help="raise the threshold magnitude of the DUT ring's pfets by this much, as ageing")
     options = parser.parse_args()
     supply = float(measure.environment("SIGNOFF_VDD"))
     logic_supply = float(measure.environment("SIGNOFF_DVDD"))
-    code, offset, ref_period, _ = drive.search(1, fixed_code=options.code)
+    search_settings = settings = ""
+    if options.dut_pfet_shift_mv:
+        search_settings = drive.pfet_shift("xcore.xdut", options.dut_pfet_shift_mv)
+        settings = drive.pfet_shift("xmacro.xcore.xdut", options.dut_pfet_shift_mv)
+    code, offset, ref_period, _ = drive.search(1, fixed_code=options.code, settings=search_settings)
 
     # a saturated count lasts 255 periods
     beat = min(100 / abs(offset), 255) if offset else 255
@@ -96,12 +102,16 @@ def main():
     window = (2 * beat + 40) * ref_period + 200e-9
     limit = 1.5 * (wake + window + STRESS_TIME + window)
     figures = [("code", code), ("free_offset_pct", offset)]
+    if options.dut_pfet_shift_mv:
+        figures.append(("dut_pfet_shift_mv", options.dut_pfet_shift_mv))
     if options.code is not None:
         # a forced code may sit at no offset at all, so only the reports are listed
-        data, found = drive.coupled("count", code, supply, 2, 1.5 * (wake + 3 * 255 * ref_period), SAVED)
+        data, found = drive.coupled("count", code, supply, 2, 1.5 * (wake + 3 * 255 * ref_period), SAVED,
+                                    settings=settings)
         return figures + [(f"report_{index + 1}", count) for index, (_, count) in enumerate(found)]
     stress = drive.pulse_at("vstress", 0, supply, f"{STRESS_TIME:.6g}")
-    data, _ = drive.coupled("count", code, supply, 2, limit, SAVED, at_report={1: stress}, en_wave=en_wave)
+    data, _ = drive.coupled("count", code, supply, 2, limit, SAVED, at_report={1: stress}, en_wave=en_wave,
+                            settings=settings)
     return (figures + count_figures(data, offset, supply, logic_supply)
             + stress_figures(data, offset, supply, logic_supply))
 

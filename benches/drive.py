@@ -19,6 +19,7 @@ FAILURES = re.compile(r"error|out of interval|failed|no such vector|not found|co
 PASSED_OVER = re.compile(r"gmin stepping failed", re.IGNORECASE)
 FALLBACK = "Transient op started"
 STEP_FAILURE = "Timestep too small"
+RING_PFETS = [f"xp{stage}" for stage in range(1, 11)] + ["xpa1", "xpa2", "xbp1", "xbp2"]
 
 
 class MeasurementError(measure.MeasurementError):
@@ -126,10 +127,24 @@ def code_levels(code, supply):
     return [supply * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
 
 
-def search(mode, extra="", fixed_code=None):
+def pfet_shift(ring, shift_mv):
+    """Control lines that raise the threshold magnitude of every pfet of one ring instance.
+
+    The kit's inner instance already carries a corner delvto, so the shift is added to it rather
+    than written over it. The lines must come before the first transient of the session.
+    """
+    lines = []
+    for device in RING_PFETS:
+        parameter = f"@m.{ring}.{device}.msky130_fd_pr__pfet_01v8[delvto]"
+        lines.append(f"let shifted = {parameter} - {shift_mv * 1e-3:.6g}")
+        lines.append(f"alter {parameter} = $&shifted")
+    return "\n".join(lines) + "\n"
+
+
+def search(mode, extra="", fixed_code=None, settings=""):
     """Code nearest 1% (mode 1) or nearest at or below it (mode 0) from free-running rings."""
     fixed = -1 if fixed_code is None else fixed_code
-    control = (f".control\nset search_mode = {mode}\nset fixed_code = {fixed}\n.endc\n"
+    control = (f".control\nset search_mode = {mode}\nset fixed_code = {fixed}\n{settings}.endc\n"
                + inline(os.path.join(ROOT, "benches/include/search.sp")))
     log = run("search", compose("kinbeat code search", ["benches/include/core_fixture.sp"], control + extra))
     code = int(measure.log_value(log, "code"))
@@ -173,7 +188,10 @@ def coupled(name, code, supply, reports, limit, saved, at_report=None, extra_fix
     levels = code_levels(code, supply)
     alters = "\n".join(f"alter vpin_trim{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), levels))
     vectors = " ".join(f"v({node})" for node in saved)
-    lines = [f"save {vectors}", alters, settings, "stop when v(valid) > $&dhalf", f"tran 20p {limit:.6g}"]
+    # the counter's xspice devices would cut trtol from 7 to 1, and the rings-alone runs that
+    # give the free-running offsets keep 7, so the coupled runs are held at 7 as well
+    lines = [f"save {vectors}", "set xtrtol=7", alters, settings, "stop when v(valid) > $&dhalf",
+             f"tran 20p {limit:.6g}"]
     for report in range(1, reports + 1):
         if report > 1:
             lines += ["delete all", "stop when v(valid) > $&dhalf", "resume"]

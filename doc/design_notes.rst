@@ -110,10 +110,45 @@ An hvt pfet size that leaks at ss_hot
 
 The first whole run read 607 nA of power-down current at ss_hot, over the 500 nA limit, against 161 nA at ff_hot and 1 nA at typical (idd bench, schematic). The operating point of the enable block in power-down at ss_hot put 600 nA through the weak pullup of the clear stretch, an hvt pfet of 0.42 um by 0.5 um with its gate at ``avdd``. A sweep of the kit's ``pfet_01v8_hvt`` with its gate off at ss 1.6 V 125 C gave 602 nA for exactly that size and 10 to 15 pA for 0.42 um by 0.18, 0.25, 0.35 and 1 um and for widths of 0.55 to 1 um at 0.5 um, so the model of that one size is faulty there. The pullup is now 0.42 um by 1 um, which refills the clear stretch more slowly and so holds the clear a little longer.
 
+CI over its CPU budget
+----------------------
+
+The first CI run of the stress-mode macro (commit 7f83732) took 4.48 CPU-hours and 42 minutes on 8 cores against 3 hours and 30 minutes. Its whole-circuit runs cost about 3.5 CPU-minutes a simulated microsecond, where the plan allows 2. Every step is held at 20 ps by the period error above, and every one of the macro's 378 transistors is evaluated at each of the 3.6 Newton iterations of a step, whether it switches or sits still. Removing the enable block from a 300 ns deck (a timing experiment only) saved a third of its run time, and the counter's co-simulation costs about 7%.
+
+The following were tried on a 300 ns whole-circuit deck at typical and on rings-alone runs at code 1000, typical and ss_cold (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run time
+     - Effect on the figures
+     - Kept
+   * - ``trtol`` of 7 in the whole-circuit runs (ngspice's ``xtrtol``), where the counter's XSPICE devices otherwise force 1
+     - 28% less over 1.4 us at typical
+     - mean coupled offset over 0.4 to 1.39 us 0.83874% against 0.84166%, 119.23 against 118.81 counts (0.41 counts); at ss_cold both counts 110 against 111 (free-running ratio 109.30), because the beat lengths of 110.01 and 110.99 reference periods lie on either side of a count
+     - yes, since the rings-alone runs that give every free-running offset already run at 7
+   * - beat bench noise held for 50 ps instead of 20 ps, white level unchanged
+     - beat run 302 s against about 1100 s, at 20 ps every new sample cut the time step to a few ps
+     - counts 95, 94, 95 and 95 at typical in both
+     - yes
+   * - device bypass (``bypass=1``)
+     - 15 to 20% less
+     - offset at code 1000 moved by 0.013 points at typical and 0.012 at ss_cold, and by 0.005 to 0.009 points with ``reltol`` at 1e-4 or 3e-4
+     - no
+   * - time step of 25 ps
+     - 12% less rings alone, 22% less whole-circuit
+     - offset at code 1000 moved by 0.005 points at typical
+     - no
+   * - period averaged from the 2nd to the 12th rising edge instead of the 4th to the 14th
+     - 2 of 14 periods less in every rings-alone run
+     - offset moved by 0.0019 points at typical; windows starting at edges 3 and 6 moved it by 0.0004 and 0.0016, so 10 periods at 20 ps resolve the offset to about 0.002 points and no shorter settling can be shown unchanged within 0.001
+     - no
+
 Runs outside CI
 ---------------
 
-These runs are the ``records`` make target, with the schematic and the counter's RTL. The rows below were run on the first cut, with both rings on one rail and before the stress mode, the wide headers and the ring resize. They have not been repeated on the present circuits. The crossings, the ageing run and the wake after power-down at ff_hot on the present circuits are still to be recorded and stand in ``signoff/pending``.
+These runs are the ``records`` make target, with the schematic and the counter's RTL. The rows below were run on the first cut, with both rings on one rail and before the stress mode, the wide headers and the ring resize, and have not been repeated on the present circuits.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +163,69 @@ These runs are the ``records`` make target, with the schematic and the counter's
      - counts 97 and 98 against a free-running beat ratio of 97.35, first valid count 1.28 us after the second release
    * - wake after 1 us of power-down at ff_hot, code 0111
      - counts 110 and 109 against a free-running beat ratio of 108.34 (error 1.66 counts), first valid count 0.85 us after the second release
+
+Crossings
+~~~~~~~~~
+
+The ring, trim and idd testbenches were run once at five crossings of the specified ranges, on the circuits of commit 7f83732 (schematic). The crossings are ff at 1.6 V and 125 C with res and cap low (ff_1v6_hot), ff at 1.95 V with res and cap high at -40 C and 125 C (ff_rc_high_cold, ff_rc_high_hot), and ss at 1.6 V with res and cap low at -40 C and 125 C (ss_rc_low_cold, ss_rc_low_hot). Every row holds at every crossing, and at each one the offsets of codes 0 to 15 bracket 1%. At ff_rc_high_cold the operating point of each rings-alone run fell back from dynamic to true gmin stepping, which completed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DUT, reference (MHz)
+     - Largest step
+     - Code nearest 1%
+     - Wake peak
+     - Rail at release
+     - Power-down
+     - Rail difference
+   * - ff_1v6_hot
+     - 188.79, 187.44
+     - 0.209%
+     - 6 (1.092%)
+     - 10.1 mA
+     - 99.995%
+     - 199 nA
+     - 0.012 mV
+   * - ff_rc_high_cold
+     - 334.35, 331.24
+     - 0.268%
+     - 8 (0.938%)
+     - 14.3 mA
+     - 99.981%
+     - 4 nA
+     - 0.023 mV
+   * - ff_rc_high_hot
+     - 257.94, 255.66
+     - 0.259%
+     - 8 (0.892%)
+     - 16.8 mA
+     - 99.985%
+     - 314 nA
+     - 0.019 mV
+   * - ss_rc_low_cold
+     - 173.13, 171.86
+     - 0.214%
+     - 7 (0.927%)
+     - 10.8 mA
+     - 99.993%
+     - 0.3 nA
+     - 0.011 mV
+   * - ss_rc_low_hot
+     - 163.09, 161.90
+     - 0.213%
+     - 7 (0.922%)
+     - 13.3 mA
+     - 99.995%
+     - 12 nA
+     - 0.011 mV
+
+Each ring was released 10.3 to 28.2 ns after its rail reached 95% of ``avdd``.
+
+The count testbench was run at ff_rc_high_cold, the crossing with the fastest rings and the largest trim step, on the same circuits with the benches of this commit. It took code 1000 at a free-running offset of 0.938% (beat ratio 106.64) and read 108 after the wake (1.36 counts, 0.34 us count time, first valid count 0.52 us after release) and 107 after 1 us of stress (0.36 counts, 0.54 us after stress fell), with the reference rail at most 0.031 mV during the stress.
+
+Ageing of the DUT ring alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every pfet of the DUT ring was given a larger threshold magnitude by adding to the ``delvto`` of its inner BSIM4 instance, with the reference ring, both banks and the periphery unchanged (``--dut-pfet-shift-mv`` of the count bench). At typical and DUT code 0111, the code that the count bench takes there, the rings-alone offset fell from 1.061% to 0.748% with a 3 mV shift and to 0.009% with 10 mV, about 0.105 points per mV. The first valid count of the whole-circuit run was 94 before the shift against a beat ratio of 94.21, and 134 after 3 mV against 133.72, so the count rose by 40 where the rings-alone runs predict 39.5. With 10 mV the counter reads 255, saturated as its rules require, because a 10 mV shift takes a part trimmed to 1% below the 0.39% offset at which the count saturates. The counter therefore resolves about 6 mV of pfet shift from a 1% trim. These are the ``count_code7``, ``ageing_code7_3mv`` and ``ageing_code7_10mv`` runs, made on commit cbd8985 with the whole-circuit runs still at a ``trtol`` of 1.
