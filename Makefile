@@ -28,11 +28,17 @@ records: all
 	signoff sim records/kinbeat_records.toml wake_after_power_down --corner ff_hot
 	signoff sim records/kinbeat_records.toml ring_crossing --corner ff_1v6_hot
 	signoff sim records/kinbeat_records.toml trim_crossing --corner ff_1v6_hot
+	signoff sim records/kinbeat_records.toml idd_crossing --corner ff_1v6_hot
 	signoff sim records/kinbeat_records.toml ring_crossing --corner ff_rc_high_cold
 	signoff sim records/kinbeat_records.toml trim_crossing --corner ff_rc_high_cold
+	signoff sim records/kinbeat_records.toml idd_crossing --corner ff_rc_high_cold
 	signoff sim records/kinbeat_records.toml ring_crossing --corner ff_rc_high_hot
 	signoff sim records/kinbeat_records.toml trim_crossing --corner ff_rc_high_hot
+	signoff sim records/kinbeat_records.toml idd_crossing --corner ff_rc_high_hot
 	signoff sim records/kinbeat_records.toml ring_crossing --corner ss_rc_low_cold
 	signoff sim records/kinbeat_records.toml trim_crossing --corner ss_rc_low_cold
+	signoff sim records/kinbeat_records.toml idd_crossing --corner ss_rc_low_cold
 	signoff sim records/kinbeat_records.toml ring_crossing --corner ss_rc_low_hot
 	signoff sim records/kinbeat_records.toml trim_crossing --corner ss_rc_low_hot
+	signoff sim records/kinbeat_records.toml idd_crossing --corner ss_rc_low_hot
+	signoff sim records/kinbeat_records.toml count_crossing --corner ff_rc_high_cold

@@ -68,7 +68,7 @@ Light stages of 1.9 um and 7.6 um at 0.525 um, with the last stage equal to the 
 Merged bank switches were not exact at ss
 -----------------------------------------
 
-Each bit's switch drivers are one inverter pair of 2^k fingers of the unit driver, which gave the same offsets as one driver pair per unit within 0.003 points at tt and ss_cold. Writing each bit's switches the same way was also tried. It matched at tt but not at ss_cold, where the kit's corner threshold shift depends on a device's total width, so a merged switch had less resistance than its units and the larger weights grew by about 0.8% (carry step 0.255% against 0.250%). The switches stay one device per unit.
+Each bit's switch drivers are one inverter pair of 2^k fingers of the unit driver, which gave the same offsets as one driver pair per unit within 0.003 points at tt and ss_cold. Writing each bit's switches the same way was also tried. It matched at tt but not at ss_cold, where the kit's corner threshold shift depends on a device's total width, so a merged switch had less resistance than its units and the larger weights grew by about 0.8% (carry step 0.255% against 0.250%). The switches first stayed one device per unit. Each bit is now one unit (switch pair, plate discharge and plate) written with ``m`` and ``mult`` of 2^k on one plate net, so every copy keeps the unit's width and the kit's corner shift, and the mismatch is that of 2^k parallel units. It gave the offsets of the per-unit bank within 0.0003 points at typical and 0.00002 points at ss_cold (trim bench, schematic, on commit 1506750 with the bank alone changed), with 28 devices a bank in place of 61.
 
 Known load below its window at ss_cold
 --------------------------------------
@@ -93,12 +93,12 @@ A ring running alone draws only its own current through the joined headers, whil
 Rings released before their rails were up
 -----------------------------------------
 
-The first enable detected each rail with an inverter on ``avdd``, which trips near 70% of ``avdd``. At ss_cold and ff_cold the rings were released before their rails reached 95%, at ff_cold at 72% of ``avdd`` and 17 ns early. The headers settle with a tail of about 5 ns (43 Ohm at ss_cold and 65 Ohm at ff_cold for 200 um into 114 pF), so the last few percent take 15 to 20 ns. Each rail now has a detector that compares the rail with ``avdd`` through two lvt pfets of 1.5 to 1 width on equal long-channel sinks, which trips within 30 to 75 mV of ``avdd`` at every corner and sets a latch, followed by a settling delay of two current-starved stages. The releases come 10 to 28 ns after the rails reached 95% (wake decks of the enable at the five corners, schematic). The sinks run only until the latch sets.
+The first enable detected each rail with an inverter on ``avdd``, which trips near 70% of ``avdd``. At ss_cold and ff_cold the rings were released before their rails reached 95%, at ff_cold at 72% of ``avdd`` and 17 ns early. The headers settle with a tail of about 5 ns (43 Ohm at ss_cold and 65 Ohm at ff_cold for 200 um into 114 pF), so the last few percent take 15 to 20 ns. Each rail now has a detector that compares the rail with ``avdd`` through two lvt pfets of 1.5 to 1 width on equal long-channel sinks, which trips within 30 to 75 mV of ``avdd`` at every corner and sets a latch, followed by a settling delay of two current-starved stages. The releases came 10 to 28 ns after the rails reached 95% (wake decks of the enable at the five corners, schematic). The smaller enable block described below keeps these detectors.
 
 A short low pulse on en skipped the settling delay
 --------------------------------------------------
 
-Without further care a 0.5 ns low pulse on ``en`` at ff_hot brought the DUT release back 0.3 ns after ``en`` returned, because the pulse cleared the latch but not the delay stages. A clear stretch now empties a hold node at once when ``en`` falls and refills it over a few ns, and clears every latch and delay stage from it. A 0.5 ns and a 2 ns pulse at ff_hot and ss_cold restart the whole sequence.
+Without further care a 0.5 ns low pulse on ``en`` at ff_hot brought the DUT release back 0.3 ns after ``en`` returned, because the pulse cleared the latch but not the delay stages. A clear stretch now asserts the clear at once when ``en`` falls and releases it over a few ns, and every latch and delay stage is cleared from it. A 0.5 ns and a 2 ns pulse at ff_hot and ss_cold restart the whole sequence.
 
 Rail join too narrow
 --------------------
@@ -108,7 +108,24 @@ A join of 1800 um of hvt pfet left a mean ``vdut`` less ``vref`` of 0.040 mV at 
 An hvt pfet size that leaks at ss_hot
 -------------------------------------
 
-The first whole run read 607 nA of power-down current at ss_hot, over the 500 nA limit, against 161 nA at ff_hot and 1 nA at typical (idd bench, schematic). The operating point of the enable block in power-down at ss_hot put 600 nA through the weak pullup of the clear stretch, an hvt pfet of 0.42 um by 0.5 um with its gate at ``avdd``. A sweep of the kit's ``pfet_01v8_hvt`` with its gate off at ss 1.6 V 125 C gave 602 nA for exactly that size and 10 to 15 pA for 0.42 um by 0.18, 0.25, 0.35 and 1 um and for widths of 0.55 to 1 um at 0.5 um, so the model of that one size is faulty there. The pullup is now 0.42 um by 1 um, which refills the clear stretch more slowly and so holds the clear a little longer.
+The first whole run read 607 nA of power-down current at ss_hot, over the 500 nA limit, against 161 nA at ff_hot and 1 nA at typical (idd bench, schematic). The operating point of the enable block in power-down at ss_hot put 600 nA through the weak pullup of the clear stretch, an hvt pfet of 0.42 um by 0.5 um with its gate at ``avdd``. A sweep of the kit's ``pfet_01v8_hvt`` with its gate off at ss 1.6 V 125 C gave 602 nA for exactly that size and 10 to 15 pA for 0.42 um by 0.18, 0.25, 0.35 and 1 um and for widths of 0.55 to 1 um at 0.5 um, so the model of that one size is faulty there. The pullup became 0.42 um by 1 um, and the smaller enable block described below uses no device of the faulty size.
+
+Enable block too costly to simulate
+-----------------------------------
+
+The enable block held 111 transistors, 29% of the macro's devices, and every whole-circuit transient evaluates them at every time step although the block sits still once the rings run. It now holds 52. Both rail detectors share one bias branch, and each sink follows its own rail's enable instead of an arming stage, which raises the active current at typical from 0.707 to 0.724 mA. Each ready latch is a keeper pfet on the detector output, which held through a 100 mV step of ``avdd`` in 1 ns, each settling delay is one current-starved stage (9 ns from latch to release at ff_cold, 33 ns at ss_cold), and the clear stretch is set from ``en`` directly. In a stress deck of the macro at ss_cold the first version of the smaller block opened the join 5.0 ns after ``stress`` rose, against 3.2 ns with the old block, because the reference latch was cleared only through the precharge gate driver. An added nfet now clears that latch from ``stress``, and the join opens after 3.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Result
+   * - idd bench, five corners
+     - rails at release 99.976% or more, release 13.2 ns or more after 95% (ff_cold), wake peak at most 20.8 mA (tt), power-down current 313.6 nA at ff_hot, rail difference at most 0.022 mV
+   * - count bench, ss_cold and ff_hot
+     - error 1.80 and 0.69 counts, 0.80 and 0.31 after stress, first valid count 0.99 and 0.57 us after wake and 1.22 and 0.76 us after stress, reference rail in stress 0.03 and 0.12 mV
+   * - low pulses of 0.5 and 2 ns on ``en`` at ff_hot and ss_cold, macro decks outside the benches
+     - both rings stopped and were released again in sequence, each on a rail above 99.9% of ``avdd``
 
 CI over its CPU budget
 ----------------------
