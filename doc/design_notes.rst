@@ -115,6 +115,8 @@ Enable block too costly to simulate
 
 The enable block held 111 transistors, 29% of the macro's devices, and every whole-circuit transient evaluates them at every time step although the block sits still once the rings run. It now holds 52. Both rail detectors share one bias branch, and each sink follows its own rail's enable instead of an arming stage, which raises the active current at typical from 0.707 to 0.724 mA. Each ready latch is a keeper pfet on the detector output, which held through a 100 mV step of ``avdd`` in 1 ns, each settling delay is one current-starved stage (9 ns from latch to release at ff_cold, 33 ns at ss_cold), and the clear stretch is set from ``en`` directly. In a stress deck of the macro at ss_cold the first version of the smaller block opened the join 5.0 ns after ``stress`` rose, against 3.2 ns with the old block, because the reference latch was cleared only through the precharge gate driver. An added nfet now clears that latch from ``stress``, and the join opens after 3.5 ns.
 
+With the smaller block the operating point of the rings-alone fixture at ff_cold failed dynamic gmin, true gmin and source stepping for 13 of the 16 trim codes and fell back to a transient one, which the benches refuse. The old block had needed true gmin stepping there. Nodesets on the ready latches and on every logic node of the block did not help, and neither did more gmin or source steps, a larger ``itl1`` or ``rshunt``. Without the join gate's wide pullup every code converged, which points at the loop through ``vref`` that the join and the reference release close. Holding the join gate at 0 V with ``.ic`` let every code converge, but at ff_cold into the state with both ready latches clear, so the rings were released 36 ns into every run. The fixture now holds the join gate and both latch outputs at 0 V for the operating point with ``.ic`` and releases them for the transient, where their settled levels are within a few nanovolts of that. Dynamic gmin stepping then completes for every code at the five corners and at ff_rc_high_cold with both rings released at once, and the ring frequencies are unchanged to the printed digit (op decks and ring bench on the rings-alone fixture, schematic).
+
 .. list-table::
    :header-rows: 1
 

@@ -33,6 +33,11 @@ xheader_dut avdd 0 vdut en_b_dut main_b_dut header
 xheader_ref avdd 0 vref en_b_ref main_b_ref header
 xjoin avdd vdut vref join_b rail_join
 
+* the join and the reference release close a loop through vref, on which gmin and source stepping
+* failed at ff 1.95 V -40 C for most codes, so the join gate and the ready latches are held in
+* their settled state for the operating point
+.ic v(join_b)=0 v(xenable.dut_up_n)=0 v(xenable.ref_up_n)=0
+
 * core, taps enabled by the reference release
 xcore vdut vref 0 en_dut en_ref en_ring_ref trim3 trim2 trim1 trim0 tload core_q dut_tap ref_tap core
 
