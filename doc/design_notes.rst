@@ -167,26 +167,31 @@ The following were tried on a 300 ns whole-circuit deck at typical and on rings-
 Runs outside CI
 ---------------
 
-These runs are the ``records`` make target, with the schematic and the counter's RTL. The rows below were run on the first cut, with both rings on one rail and before the stress mode, the wide headers and the ring resize, and have not been repeated on the present circuits.
+These runs are the ``records`` make target, with the schematic and the counter's RTL. They were made on the circuits and benches of commit 6e9869a, except the three at ff_rc_high_cold, which were made on commit 42804c7, whose rings-alone fixture holds the join gate and the ready latches for the operating point. At every other corner of these runs the operating point converged without that hold, and the hold leaves the ring frequencies unchanged to the printed digit.
+
+Counts at fixed codes and after power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Result
-   * - DUT code 1110 at typical (free-running offset -0.39%)
-     - reports 255 and 255; the taken edges are 257 periods apart, so the counter saturates instead of reading a short count
-   * - DUT code 1100 at typical (free-running offset 0.0003%)
-     - no report before the reset fix above; after it, 255 three times, every 255 periods
-   * - wake after 1 us of power-down at ss_cold, code 0111
-     - counts 97 and 98 against a free-running beat ratio of 97.35, first valid count 1.28 us after the second release
-   * - wake after 1 us of power-down at ff_hot, code 0111
-     - counts 110 and 109 against a free-running beat ratio of 108.34 (error 1.66 counts), first valid count 0.85 us after the second release
+   * - DUT code 1110 at typical (free-running offset -0.400%)
+     - reports 250 and 250, the beat ratio of the offset's magnitude (250.2), so a DUT ring slower than the reference reads as a long beat
+   * - DUT code 1100 at typical (free-running offset 0.0023%)
+     - reports 255 and 255, saturated
+   * - wake after 1 us of power-down at ss_cold, code 1000 (beat ratio 109.20)
+     - first valid count 111 (1.80 counts) 1.00 us after the second release, 110 (0.80 counts) 1.22 us after 1 us of stress
+   * - wake after 1 us of power-down at ff_hot, code 0110 (beat ratio 93.69)
+     - first valid count 94 (0.31 counts) 0.57 us after the second release, 94 (0.31 counts) 0.76 us after 1 us of stress, reference rail at most 0.116 mV in stress
+
+The first cut, with both rings on one rail, had read 110 and 109 against 108.34 (1.66 counts) at ff_hot after power-down.
 
 Crossings
 ~~~~~~~~~
 
-The ring, trim and idd testbenches were run once at five crossings of the specified ranges, on the circuits of commit 7f83732 (schematic). The crossings are ff at 1.6 V and 125 C with res and cap low (ff_1v6_hot), ff at 1.95 V with res and cap high at -40 C and 125 C (ff_rc_high_cold, ff_rc_high_hot), and ss at 1.6 V with res and cap low at -40 C and 125 C (ss_rc_low_cold, ss_rc_low_hot). Every row holds at every crossing, and at each one the offsets of codes 0 to 15 bracket 1%. At ff_rc_high_cold the operating point of each rings-alone run fell back from dynamic to true gmin stepping, which completed.
+The ring, trim and idd testbenches were run once at five crossings of the specified ranges. The crossings are ff at 1.6 V and 125 C with res and cap low (ff_1v6_hot), ff at 1.95 V with res and cap high at -40 C and 125 C (ff_rc_high_cold, ff_rc_high_hot), and ss at 1.6 V with res and cap low at -40 C and 125 C (ss_rc_low_cold, ss_rc_low_hot). Every row holds at every crossing, and at each one the offsets of codes 0 to 15 bracket 1%.
 
 .. list-table::
    :header-rows: 1
@@ -203,48 +208,48 @@ The ring, trim and idd testbenches were run once at five crossings of the specif
      - 188.79, 187.44
      - 0.209%
      - 6 (1.092%)
-     - 10.1 mA
-     - 99.995%
+     - 10.0 mA
+     - 99.987%
      - 199 nA
-     - 0.012 mV
+     - 0.011 mV
    * - ff_rc_high_cold
-     - 334.35, 331.24
-     - 0.268%
+     - 334.33, 331.23
+     - 0.279%
      - 8 (0.938%)
-     - 14.3 mA
-     - 99.981%
+     - 14.2 mA
+     - 99.980%
      - 4 nA
-     - 0.023 mV
+     - 0.025 mV
    * - ff_rc_high_hot
-     - 257.94, 255.66
+     - 257.94, 255.65
      - 0.259%
-     - 8 (0.892%)
-     - 16.8 mA
-     - 99.985%
+     - 8 (0.893%)
+     - 16.7 mA
+     - 99.975%
      - 314 nA
-     - 0.019 mV
+     - 0.016 mV
    * - ss_rc_low_cold
-     - 173.13, 171.86
+     - 173.12, 171.86
      - 0.214%
-     - 7 (0.927%)
-     - 10.8 mA
-     - 99.993%
+     - 7 (0.926%)
+     - 10.9 mA
+     - 99.992%
      - 0.3 nA
      - 0.011 mV
    * - ss_rc_low_hot
-     - 163.09, 161.90
+     - 163.08, 161.90
      - 0.213%
      - 7 (0.922%)
      - 13.3 mA
-     - 99.995%
+     - 99.993%
      - 12 nA
-     - 0.011 mV
+     - 0.010 mV
 
-Each ring was released 10.3 to 28.2 ns after its rail reached 95% of ``avdd``.
+Each ring was released 13.2 to 42.7 ns after its rail reached 95% of ``avdd``.
 
-The count testbench was run at ff_rc_high_cold, the crossing with the fastest rings and the largest trim step, on the same circuits with the benches of this commit. It took code 1000 at a free-running offset of 0.938% (beat ratio 106.64) and read 108 after the wake (1.36 counts, 0.34 us count time, first valid count 0.52 us after release) and 107 after 1 us of stress (0.36 counts, 0.54 us after stress fell), with the reference rail at most 0.031 mV during the stress.
+The count testbench was run at ff_rc_high_cold, the crossing with the fastest rings and the largest trim step. It took code 1000 at a free-running offset of 0.938% (beat ratio 106.59) and read 108 after the wake (1.41 counts, 0.34 us count time, first valid count 0.46 us after release) and 108 after 1 us of stress (1.41 counts, 0.51 us after stress fell), with the reference rail at most 0.034 mV during the stress.
 
 Ageing of the DUT ring alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every pfet of the DUT ring was given a larger threshold magnitude by adding to the ``delvto`` of its inner BSIM4 instance, with the reference ring, both banks and the periphery unchanged (``--dut-pfet-shift-mv`` of the count bench). At typical and DUT code 0111, the code that the count bench takes there, the rings-alone offset fell from 1.061% to 0.748% with a 3 mV shift and to 0.009% with 10 mV, about 0.105 points per mV. The first valid count of the whole-circuit run was 94 before the shift against a beat ratio of 94.21, and 134 after 3 mV against 133.72, so the count rose by 40 where the rings-alone runs predict 39.5. With 10 mV the counter reads 255, saturated as its rules require, because a 10 mV shift takes a part trimmed to 1% below the 0.39% offset at which the count saturates. The counter therefore resolves about 6 mV of pfet shift from a 1% trim. These are the ``count_code7``, ``ageing_code7_3mv`` and ``ageing_code7_10mv`` runs, made on commit cbd8985 with the whole-circuit runs still at a ``trtol`` of 1.
+Every pfet of the DUT ring was given a larger threshold magnitude by adding to the ``delvto`` of its inner BSIM4 instance, with the reference ring, both banks and the periphery unchanged (``--dut-pfet-shift-mv`` of the count bench). At typical and DUT code 0111, the code that the count bench takes there, the rings-alone offset fell from 1.061% to 0.748% with a 3 mV shift and to 0.009% with 10 mV, about 0.104 points per mV. The first valid count of the whole-circuit run was 95 before the shift against a beat ratio of 94.24, and 134 after 3 mV against 133.72, so the count rose by 39 where the rings-alone runs predict 39.5. With 10 mV the counter reads 255, saturated as its rules require, because a 10 mV shift takes a part trimmed to 1% below the 0.39% offset at which the count saturates. The counter therefore resolves about 6 mV of pfet shift from a 1% trim. These are the ``count_code7``, ``ageing_code7_3mv`` and ``ageing_code7_10mv`` runs.
