@@ -40,7 +40,7 @@ Each ring sits on its own rail (``vdut``, ``vref``), fed from ``avdd`` by a head
      - open
      - held, ``valid`` low, ``count`` kept
 
-When ``en`` rises, ``vdut`` is charged first through a 200 um precharge switch of its header. A detector that compares the rail with ``avdd`` trips once the rail is within 30 to 75 mV of ``avdd``, closes the header's 800 um main switch and, after a settling delay, releases the DUT ring, 10 to 28 ns after its rail has reached 95% of ``avdd``. In measure mode ``vref`` is then charged in the same way, and the reference ring is released together with the closing of the rail join. The rails charge one after the other, so the wake peak of ``avdd`` is the precharge switch's current into one discharged decap. ``q`` and ``ref_clk`` are held low by the output clamps until the reference ring is released.
+When ``en`` rises, ``vdut`` is charged first through a 200 um precharge switch of its header. A detector that compares the rail with ``avdd`` trips once the rail is within 30 to 75 mV of ``avdd``, closes the header's 1800 um main switch and, after a settling delay, releases the DUT ring, 13 to 43 ns after its rail has reached 95% of ``avdd``. In measure mode ``vref`` is then charged in the same way, and the reference ring is released together with the closing of the rail join. The rails charge one after the other, so the wake peak of ``avdd`` is the precharge switch's current into one discharged decap. ``q`` and ``ref_clk`` are held low by the output clamps until the reference ring is released.
 
 When ``stress`` rises, the reference header opens, the join opens and the reference ring stops within a few ns, and the discharge switch takes ``vref`` to ``avss``. The DUT ring keeps running at its own frequency, so its devices see the switching stress of logic in use, while the reference ring, the sampler and the clock buffer see no bias. Both tap buffers are held low while the reference is stopped, so no DUT signal drives the unpowered ``vref``. When ``stress`` falls, ``vref`` is charged, the join closes and the reference ring starts at an arbitrary phase of the running DUT ring.
 
@@ -128,7 +128,7 @@ Self-test
 Characteristics
 ---------------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 7f83732, whose circuits, benches and configuration are unchanged since. They are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated. The matched core is not drawn yet, so no figure is from an extracted layout, and the rows that the specification binds on extracted transistors are met on the schematic with extraction pending.
+The figures are from one run of ``.ci/run`` on a clean clone of commit 7cd3ba3, whose circuits, benches and configuration are unchanged since. They are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated. The matched core is not drawn yet, so no figure is from an extracted layout, and the rows that the specification binds on extracted transistors are met on the schematic with extraction pending.
 
 .. list-table::
    :header-rows: 1
@@ -151,63 +151,63 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 7f83732, 
      - 
    * - Offset after trim, 30 mismatch samples at ss_cold and ss_hot
      - 
-     - 0.885 to 1.121%, codes 5 to 10
+     - 0.883 to 1.113%, codes 5 to 11
      - 0.8 to 1.2%
    * - Sigma of the offset at code 1000, 30 mismatch samples
      - 
-     - 0.21% (ss_hot) to 0.31% (ss_cold)
+     - 0.19% (ss_hot) to 0.30% (ss_cold)
      - at most 0.35%
    * - Known-load shift
-     - 0.264 points
-     - 0.235 to 0.276 points
+     - 0.263 points
+     - 0.236 to 0.269 points
      - 0.2 to 0.3 points
    * - Known-load measured less free-running shift
-     - 0.0013 points
-     - at most 0.0055 points
+     - 0.0027 points
+     - at most 0.0056 points
      - at most 0.03 points
    * - First valid count less free-running beat ratio
-     - 0.21 counts
-     - 0.21 to 1.70 counts
+     - 0.75 counts
+     - 0.16 to 0.84 counts
      - at most 2 counts
    * - Count time at the code nearest 1%
      - 0.41 us
      - 0.33 to 0.71 us
      - at most 1 us (slow corners)
    * - Power-down release to first valid count
-     - 0.88 us
-     - 0.49 to 1.32 us
+     - 0.72 us
+     - 0.57 to 1.17 us
      - at most 2.5 us
    * - Stress falling to first valid count
-     - 0.75 us
-     - 0.42 to 1.20 us
+     - 0.60 us
+     - 0.46 to 1.36 us
      - at most 2.5 us
    * - First valid count after stress less free-running beat ratio
-     - 0.79 counts
-     - 0.57 to 1.70 counts
+     - 0.25 counts
+     - 0.16 to 1.80 counts
      - at most 2 counts
    * - Reference rail, last half of 1 us of stress
-     - 0.027 mV
+     - 0.028 mV
      - at most 0.12 mV
      - at most 50 mV
    * - Peak avdd current at wake
      - 20.8 mA
-     - 10.9 to 20.8 mA
+     - 11.0 to 20.8 mA
      - at most 40 mA
    * - Release after the rail reached 95% of avdd
-     - 15.1 ns
-     - 10.3 to 28.0 ns
+     - 20.6 ns
+     - 13.2 to 42.7 ns
      - at least 5 ns
    * - Mean vdut less vref in measure mode
      - 0.015 mV
-     - 0.012 to 0.020 mV
+     - 0.012 to 0.022 mV
      - at most 0.03 mV
    * - Analog supply current, measure mode
-     - 0.707 mA
-     - 0.43 to 1.05 mA
+     - 0.724 mA
+     - 0.45 to 1.08 mA
      - at most 0.8 mA at typical
    * - Analog supply current, stress mode
-     - 0.344 mA
-     - 0.22 to 0.50 mA
+     - 0.358 mA
+     - 0.22 to 0.53 mA
      - 
    * - Analog supply current, power-down
      - 1.4 nA
@@ -215,10 +215,10 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 7f83732, 
      - at most 500 nA
    * - Offset moved by a 100 mV supply step
      - 0.011 points
-     - 0.008 to 0.042 points
+     - 0 to 0.025 points
      - 0.02 points (stretch, not met)
 
-Four consecutive counts at typical with ring jitter injected read 95, 94, 95 and 95 against a free-running beat ratio of 94.21, a worst error of 0.79 counts against the limit of 2. The jitter is an estimate, because ngspice devices are silent in transient: seeded current sources sized from a ``.noise`` run of single ring stages stand in for it.
+Four consecutive counts at typical with ring jitter injected read 94, 94, 94 and 94 against a free-running beat ratio of 94.25, a worst error of 0.25 counts against the limit of 2. The jitter is an estimate, because ngspice devices are silent in transient: seeded current sources sized from a ``.noise`` run of single ring stages stand in for it.
 
 The plots are made by ``doc/plots.py`` from the same run. The first shows the free-running offset of every DUT code at the five corners, and the second the wake at typical with its first valid count, 1 us of stress and the first valid count after it.
 

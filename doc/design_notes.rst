@@ -132,9 +132,9 @@ With the smaller block the operating point of the rings-alone fixture at ff_cold
 CI over its CPU budget
 ----------------------
 
-The first CI run of the stress-mode macro (commit 7f83732) took 4.48 CPU-hours and 42 minutes on 8 cores against 3 hours and 30 minutes. Its whole-circuit runs cost about 3.5 CPU-minutes a simulated microsecond, where the plan allows 2. Every step is held at 20 ps by the period error above, and every one of the macro's 378 transistors is evaluated at each of the 3.6 Newton iterations of a step, whether it switches or sits still. Removing the enable block from a 300 ns deck (a timing experiment only) saved a third of its run time, and the counter's co-simulation costs about 7%.
+The first CI run of the stress-mode macro (commit 7f83732) took 4.48 CPU-hours and 42 minutes on 8 cores against 3 hours and 30 minutes. Its whole-circuit runs cost about 3.5 CPU-minutes a simulated microsecond, where the plan allows 2. Every step is held at 20 ps by the period error above, and every one of the macro's 370 transistors is evaluated at each of the 3.6 Newton iterations of a step, whether it switches or sits still. Removing the enable block from a 300 ns deck (a timing experiment only) saved a third of its run time, and the counter's co-simulation costs about 7%.
 
-The following were tried on a 300 ns whole-circuit deck at typical and on rings-alone runs at code 1000, typical and ss_cold (schematic).
+The following were tried on a 300 ns whole-circuit deck at typical and on rings-alone runs at code 1000, typical and ss_cold, and the last two on the trim and count testbenches, with the compared runs side by side on the 8 cores (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,16 @@ The following were tried on a 300 ns whole-circuit deck at typical and on rings-
      - 2 of 14 periods less in every rings-alone run
      - offset moved by 0.0019 points at typical; windows starting at edges 3 and 6 moved it by 0.0004 and 0.0016, so 10 periods at 20 ps resolve the offset to about 0.002 points and no shorter settling can be shown unchanged within 0.001
      - no
+   * - each trim bit as one unit device with ``m`` and ``mult`` of 2^k (28 devices a bank instead of 61)
+     - trim bench at typical 165 s against 195 s
+     - offsets of every code within 0.0003 points at typical and 0.00002 points at ss_cold
+     - yes
+   * - the enable block in 52 devices instead of 111, with the bank above (245 simulated transistors instead of 370)
+     - trim bench at typical 110 s against 195 s, count bench at typical 309 s
+     - offsets of every code within 0.001 points at typical, counts and rows as listed under the enable block
+     - yes
+
+With all the kept changes the clean-clone CI run of commit 7cd3ba3 took 2.22 CPU-hours and 19 minutes on 8 cores (7932 s of ngspice: load 1986 s, count 1498 s, trim_search 1320 s, supply 1266 s, the trim fault 673 s, trim 601 s, beat 268 s, idd 163 s, ring 81 and 76 s), within the plan's 3 CPU-hours and 30 minutes. On a 2-core machine that CPU time alone amounts to about 67 minutes (not run there).
 
 Runs outside CI
 ---------------

@@ -110,5 +110,5 @@ The plan was read against the specification by reviewers who had no part in it. 
    * - R20
      - The first cut's benches with a separate stress bench, the faults and the new benches add up to about 8 CPU-hours, beyond a 2-core machine's CI limit.
      - medium
-     - The stress sequence runs inside the count bench, the load bench takes both settings in one run, whole-circuit runs stop once their last count is in, rings-alone runs stop at their last edge, each bit's switch drivers are one sized driver, and the search runs no code twice.
-     - CI prints each bench's ngspice run time and the total CPU and wall time of the run.
+     - The stress sequence runs inside the count bench, the load bench takes both settings in one run, whole-circuit runs stop once their last count is in, rings-alone runs stop at their last edge, each bit's switch drivers are one sized driver, and the search runs no code twice. The whole-circuit runs keep the rings-alone ``trtol`` of 7, the beat bench holds its noise for 50 ps, and the macro simulates 245 transistor instances instead of 370 (the enable block in 52 devices, each trim bit as one unit device with a multiplier).
+     - CI prints each bench's ngspice run time and the total CPU and wall time of the run. The clean-clone run of commit 7cd3ba3 took 2.22 CPU-hours and 19 minutes on 8 cores.
