@@ -56,7 +56,7 @@ A wake run at ss_cold printed four lines "Error: time reversal ... in Icarus Shi
 Two mismatch samples lost at ss_cold
 ------------------------------------
 
-In the first sign-off run, 2 of the 30 mismatch samples of the trim search at ss_cold gave no figure. Sample 23 stopped with "Timestep too small" at 172 ns in a DUT run, and sample 16 was refused because its log held the convergence warning "source stepping failed", which ngspice had recovered from. The bench scripts now pass over the warnings of convergence aids that give way to the next one, and rerun a deck once at half the time step when ngspice reports "Timestep too small". The other 58 samples placed every offset between 0.89% and 1.10% (codes 1 to 14). The bench scripts now fail on "source stepping failed" and on a transient operating point, which leaves the sampler's latches anywhere, rather than passing over them, and they keep the log of a failed attempt beside its retry. The two samples were not rerun on the first cut's circuits, which have since changed. In the CI run of commit 7f83732 on the present circuits every one of the 60 samples gave a figure with no retry, between 0.885% and 1.121%.
+In the first sign-off run, 2 of the 30 mismatch samples of the trim search at ss_cold gave no figure. Sample 23 stopped with "Timestep too small" at 172 ns in a DUT run, and sample 16 was refused because its log held the convergence warning "source stepping failed", which ngspice had recovered from. The bench scripts now pass over the warnings of convergence aids that give way to the next one, and rerun a deck once at half the time step when ngspice reports "Timestep too small". The other 58 samples placed every offset between 0.89% and 1.10% (codes 1 to 14). The bench scripts now fail on "source stepping failed" and on a transient operating point, which leaves the sampler's latches anywhere, rather than passing over them, and they keep the log of a failed attempt beside its retry. Both samples were run again on commit 6e9a0fa, the last with the first cut's circuits, whose search jumps from code 1000 to an estimate instead of walking one code at a time (all 30 samples at ss_cold, the same seeds). Sample 16 failed dynamic gmin, true gmin and source stepping again in its DUT run at code 1000 and fell back to a transient operating point, which that commit's scripts passed over, and gave code 0101 at 1.061%. Sample 23 visited codes 1000, 1010 and 1011 without a step failure and gave code 1010 at 1.047%, so the failed step of the first run was most likely in its run at code 1001, the one code of the walk that the jump skips. No other sample of that run needed a transient operating point. In the CI run of commit 7f83732 on the present circuits every one of the 60 samples gave a figure with no retry, between 0.885% and 1.121%.
 
 Offset spread dominated by the light stages' pfets
 --------------------------------------------------
