@@ -7,6 +7,10 @@ include rtl/rtl.mk
 count: all
 	signoff sim signoff/kinbeat.toml count --corner tt
 
+.PHONY: flow
+flow:
+	signoff sim signoff/kinbeat.toml flow --corner tt
+
 test: all
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests

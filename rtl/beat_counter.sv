@@ -24,8 +24,9 @@ module beat_counter (
     assign sync_rst_n = release_sync[1];
 
     // start-up flags
-    // live starts the hold-off and armed starts the period count, which
-    // places the release reference for both at the internal release edge.
+    // armed starts the period count, which with the reset state of quiet
+    // places the release reference for both counts at the internal release
+    // edge.
     logic live;
     logic armed;
 
@@ -62,66 +63,111 @@ module beat_counter (
     end
 
     // hold-off
-    // quiet saturates at 16 and counts periods since the last edge of q,
-    // or since the release, so bit 4 alone opens the gate.
-    logic [4:0] quiet;
-    logic       taken;
+    // quiet counts in a 9-bit johnson code, so a step is a shift and 15
+    // decodes from two bits. An edge of q loads 1, and reset leaves the state
+    // one step below 0. settled stands for 16 and holds until the next edge,
+    // while quiet runs on unseen.
+    (* fsm_encoding = "none" *) logic [8:0] quiet;
+    logic settled;
+    logic taken_next;
+    logic taken;
+
+    assign taken_next = rise & settled;
 
     always_ff @(posedge clk or negedge sync_rst_n) begin
         if (!sync_rst_n) begin
-            quiet <= 5'd0;
-            taken <= 1'b0;
+            quiet   <= 9'b0_0000_0000;
+            settled <= 1'b0;
+            taken   <= 1'b0;
         end else begin
-            if (toggle)
-                quiet <= 5'd1;
-            else if (live && !quiet[4])
-                quiet <= quiet + 5'd1;
-            taken <= rise & quiet[4];
+            if (toggle) quiet <= 9'b0_0000_0011;
+            else        quiet <= {quiet[7:0], ~quiet[8]};
+            settled <= ~toggle & (settled | (quiet[7] & ~quiet[6]));
+            taken   <= taken_next;
         end
     end
 
-    // period count and terminal flag
-    // full is registered from a compare against 254, so it marks the
-    // cycle in which periods reads 255.
+    // period count
+    // Every flag below is registered from the value that periods takes at the
+    // next edge, to keep two gates between flip-flops. carry[i] is set while
+    // periods[i-1:0] is all ones, low_13 and low_14 while the low nibble reads
+    // 13 and 14, near_full at 254 and full at 255. load restarts the count at
+    // 1 after a taken edge or at 255. A restart at 255 leaves periods[0] set,
+    // so only a taken edge has to clear the flags.
     logic [7:0] periods;
+    logic [7:2] carry;
+    logic       low_13;
+    logic       low_14;
+    logic       near_full;
     logic       full;
-    logic       started;
-    logic       report;
-
-    assign report = taken ? started : full;
+    logic       load;
 
     always_ff @(posedge clk or negedge sync_rst_n) begin
         if (!sync_rst_n) begin
-            periods <= 8'd0;
-            full    <= 1'b0;
-            started <= 1'b0;
+            periods   <= 8'd0;
+            carry     <= 6'd0;
+            low_13    <= 1'b0;
+            low_14    <= 1'b0;
+            near_full <= 1'b0;
+            full      <= 1'b0;
+            load      <= 1'b0;
         end else begin
-            if (taken || full)
-                periods <= 8'd1;
-            else if (armed)
-                periods <= periods + 8'd1;
-            full <= armed & ~taken & (periods == 8'd254);
-            // a saturated report clears started, so the next taken edge
-            // only starts a count and no short count follows a 255
-            if (taken)
-                started <= 1'b1;
-            else if (full)
-                started <= 1'b0;
+            periods[0] <= load | (periods[0] ^ armed);
+            periods[1] <= ~load & (periods[1] ^ periods[0]);
+            for (int i = 2; i < 8; i++)
+                periods[i] <= ~load & (periods[i] ^ carry[i]);
+
+            carry[2]  <= ~taken & (periods[1:0] == 2'b10);
+            carry[3]  <= ~taken & (periods[2:0] == 3'b110);
+            carry[4]  <= ~taken & low_14;
+            carry[5]  <= ~taken & low_14 & periods[4];
+            carry[6]  <= ~taken & low_14 & (&periods[5:4]);
+            carry[7]  <= ~taken & low_14 & (&periods[6:4]);
+            low_13    <= ~taken & (periods[3:0] == 4'd12);
+            low_14    <= ~taken & (periods[3:0] == 4'd13);
+            near_full <= ~taken & low_13 & (&periods[7:4]);
+            full      <= ~taken & near_full;
+            load      <= taken_next | (~taken & near_full);
+        end
+    end
+
+    // first-beat flag and report selects
+    // a saturated report clears started, so the next taken edge only starts
+    // a count and no short count follows a 255. capture (a taken edge after
+    // the first) and saturate (255 without a taken edge) are registered from
+    // the next values of taken, started and full.
+    logic started;
+    logic started_next;
+    logic capture;
+    logic saturate;
+
+    assign started_next = taken | (~full & started);
+
+    always_ff @(posedge clk or negedge sync_rst_n) begin
+        if (!sync_rst_n) begin
+            started  <= 1'b0;
+            capture  <= 1'b0;
+            saturate <= 1'b0;
+        end else begin
+            started  <= started_next;
+            capture  <= taken_next & started_next;
+            saturate <= ~taken_next & ~taken & near_full;
         end
     end
 
     // outputs
     always_ff @(posedge clk or negedge sync_rst_n) begin
         if (!sync_rst_n) valid <= 1'b0;
-        else             valid <= report;
+        else             valid <= capture | saturate;
     end
 
     // count is cleared only in power-down and holds through stress. Its reset
-    // is released straight from en, which is safe because report stays low
-    // for many cycles after en rises.
+    // is released straight from en, which is safe because capture and
+    // saturate stay low for many cycles after en rises.
     always_ff @(posedge clk or negedge en) begin
-        if (!en)         count <= 8'd0;
-        else if (report) count <= taken ? periods : 8'd255;
+        if (!en)           count <= 8'd0;
+        else if (capture)  count <= periods;
+        else if (saturate) count <= 8'd255;
     end
 
 endmodule

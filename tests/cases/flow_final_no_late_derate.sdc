@@ -1,0 +1,3 @@
+current_design beat_counter
+create_clock -name clk -period 2.5000 [get_ports {clk}]
+set_timing_derate -early 0.9500
