@@ -46,3 +46,23 @@ records: all
 	signoff sim records/kinbeat_records.toml trim_crossing --corner ss_rc_low_hot
 	signoff sim records/kinbeat_records.toml idd_crossing --corner ss_rc_low_hot
 	signoff sim records/kinbeat_records.toml count_crossing --corner ff_rc_high_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=20 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_rails -D step_ps=20 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=open_join -D step_ps=20 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_avdd -D step_ps=20 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_clock_supply -D step_ps=20 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_tap_loads -D step_ps=20 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_sampler_clock -D step_ps=20 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=10 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_rails -D step_ps=10 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=open_join -D step_ps=10 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_clock_supply -D step_ps=10 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_tap_loads -D step_ps=10 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_sampler_clock -D step_ps=10 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner ss_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=20 --corner ff_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=10 --corner ff_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=ideal_rails -D step_ps=10 --corner ff_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=open_join -D step_ps=10 --corner ff_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner ff_cold
+	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner tt

@@ -9,8 +9,14 @@ import drive
 import measure
 
 
-SAVED = ["en", "stress", "q", "ref_clk", "valid", "xmacro.vref"] + [f"c{bit}" for bit in range(8)]
+TAPS = ["xmacro.dut_tap", "xmacro.ref_tap"]
+RAILS = ["xmacro.vdut", "xmacro.vref"]
+SAVED = ["en", "stress", "q", "ref_clk", "valid"] + TAPS + RAILS + [f"c{bit}" for bit in range(8)]
 STRESS_TIME = 1e-6
+# the time step of the coupled run and of the rings-alone runs that it is compared with; at 20 ps
+# the two kinds of run carry period errors that differ by up to half a count at ff_cold
+STEP_PERIODS = 300
+RAIL_FIGURES = ["own_rail_offset_pct", "own_rail_dut_v", "own_rail_ref_v", "joint_rail_dut_v", "joint_rail_ref_v"]
 
 
 def count_figures(data, offset_pct, supply, logic_supply):
@@ -74,6 +80,45 @@ def stress_figures(data, offset_pct, supply, logic_supply):
     ]
 
 
+def counted_beats(data, supply, logic_supply):
+    """The beat that each valid count measured, between the two taken edges of q before its report.
+
+    The stretch from each release (the wake and the end of the stress) is searched on its own,
+    because the counter starts its hold-off again there.
+    """
+    time = data["time"]
+    half = supply / 2
+    wake = measure.crossings(time, data["en"], half, +1)[-1]
+    stress_start = measure.crossings(time, data["stress"], half, +1)[0]
+    stress_end = measure.crossings(time, data["stress"], half, -1)[0]
+    clock_period = measure.period(time, data["ref_clk"], half)
+    found = measure.reports(data, logic_supply / 2)
+    windows = []
+    for release, stop in ((wake, stress_start), (stress_end, time[-1])):
+        taken = measure.taken_edges(time, data["q"], half, clock_period, release)
+        for report_time, _ in found:
+            before = taken[taken < report_time]
+            if release < report_time < stop and len(before) >= 2:
+                windows.append((before[-2], before[-1]))
+    return windows
+
+
+def pulling_figures(data, offset_pct, supply, logic_supply):
+    """Offset from both taps' mean periods over the counted beats, against the free-running one."""
+    time = data["time"]
+    windows = counted_beats(data, supply, logic_supply)
+    offset, dut_period, ref_period = measure.coupled_offset(time, data[TAPS[0]], data[TAPS[1]], supply / 2, windows)
+    return [
+        ("coupled_beats", len(windows)),
+        ("coupled_dut_period_ns", dut_period * 1e9),
+        ("coupled_ref_period_ns", ref_period * 1e9),
+        ("coupled_rail_dut_v", measure.mean_over(time, data[RAILS[0]], windows)),
+        ("coupled_rail_ref_v", measure.mean_over(time, data[RAILS[1]], windows)),
+        ("coupled_offset_pct", offset),
+        ("pulling_counts", abs(100 / offset - 100 / abs(offset_pct))),
+    ]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=int, help="DUT code instead of the one nearest 1%%")
@@ -87,7 +132,9 @@ def main():
     if options.dut_pfet_shift_mv:
         search_settings = drive.pfet_shift("xcore.xdut", options.dut_pfet_shift_mv)
         settings = drive.pfet_shift("xmacro.xcore.xdut", options.dut_pfet_shift_mv)
-    code, offset, ref_period, _ = drive.search(1, fixed_code=options.code, settings=search_settings)
+    code, offset, ref_period, log = drive.search(1, fixed_code=options.code, settings=search_settings,
+                                                 step_periods=STEP_PERIODS)
+    step = measure.log_value(log, "tran_step")
 
     # a saturated count lasts 255 periods
     beat = min(100 / abs(offset), 255) if offset else 255
@@ -101,19 +148,21 @@ def main():
     # two beats and a hold-off from each release, with room for a slow rail
     window = (2 * beat + 40) * ref_period + 200e-9
     limit = 1.5 * (wake + window + STRESS_TIME + window)
-    figures = [("code", code), ("free_offset_pct", offset)]
+    figures = [("code", code), ("step_ps", step * 1e12), ("free_offset_pct", offset)]
+    figures += [(name, measure.log_value(log, name)) for name in RAIL_FIGURES]
     if options.dut_pfet_shift_mv:
         figures.append(("dut_pfet_shift_mv", options.dut_pfet_shift_mv))
     if options.code is not None:
         # a forced code may sit at no offset at all, so only the reports are listed
         data, found = drive.coupled("count", code, supply, 2, 1.5 * (wake + 3 * 255 * ref_period), SAVED,
-                                    settings=settings)
+                                    settings=settings, step=step)
         return figures + [(f"report_{index + 1}", count) for index, (_, count) in enumerate(found)]
     stress = drive.pulse_at("vstress", 0, supply, f"{STRESS_TIME:.6g}")
     data, _ = drive.coupled("count", code, supply, 2, limit, SAVED, at_report={1: stress}, en_wave=en_wave,
-                            settings=settings)
+                            settings=settings, step=step)
     return (figures + count_figures(data, offset, supply, logic_supply)
-            + stress_figures(data, offset, supply, logic_supply))
+            + stress_figures(data, offset, supply, logic_supply)
+            + pulling_figures(data, offset, supply, logic_supply))
 
 
 if __name__ == "__main__":

@@ -87,9 +87,19 @@ def run(name, text, latches=True):
         retries = 1
         os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.attempt1.log"))
         print(f"{name}: first attempt failed ({failure}), retried at half the time step", file=sys.stderr)
-        log = run_once(name, text.replace("tran 20p ", "tran 10p "), latches)
+        log = run_once(name, halve_steps(text), latches)
     print(f"{name}_retries = {retries}")
     return log
+
+
+def halve_steps(text):
+    """The deck with every largest time step halved, for a retry after a step failure."""
+    text = re.sub(r"^(\s*tran )([0-9.]+)p ", lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}p ",
+                  text, flags=re.MULTILINE)
+    text = re.sub(r"^(\s*set tran_step = )([0-9.]+)p$", lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}p",
+                  text, flags=re.MULTILINE)
+    return re.sub(r"^(\s*set step_periods = )([0-9]+)$", lambda match: f"{match.group(1)}{int(match.group(2)) * 2}",
+                  text, flags=re.MULTILINE)
 
 
 def run_once(name, text, latches):
@@ -141,10 +151,17 @@ def pfet_shift(ring, shift_mv):
     return "\n".join(lines) + "\n"
 
 
-def search(mode, extra="", fixed_code=None, settings=""):
-    """Code nearest 1% (mode 1) or nearest at or below it (mode 0) from free-running rings."""
+def search(mode, extra="", fixed_code=None, settings="", joint_rails=True, step_periods=0):
+    """Code nearest 1% (mode 1) or nearest at or below it (mode 0) from free-running rings.
+
+    With joint_rails the offset at the chosen code comes from each ring alone on the rail that both
+    rings draw in measure mode, as the coupled runs have it. A step_periods above 0 runs those two
+    runs at a largest time step of the reference period over step_periods, where that is under 20 ps.
+    """
     fixed = -1 if fixed_code is None else fixed_code
-    control = (f".control\nset search_mode = {mode}\nset fixed_code = {fixed}\n{settings}.endc\n"
+    control = (f".control\nset search_mode = {mode}\nset fixed_code = {fixed}\n"
+               f"set joint_rails = {int(joint_rails)}\nset tran_step = 20p\nset step_periods = {step_periods}\n"
+               f"{settings}.endc\n"
                + inline(os.path.join(ROOT, "benches/include/search.sp")))
     log = run("search", compose("kinbeat code search", ["benches/include/core_fixture.sp"], control + extra))
     code = int(measure.log_value(log, "code"))
@@ -175,7 +192,7 @@ def pulse_at(source, low, high, width, delay="1n", edge="100p"):
 
 
 def coupled(name, code, supply, reports, limit, saved, at_report=None, extra_fixtures=(), settings="",
-            en_wave=None):
+            en_wave=None, step=20e-12):
     """One whole-circuit run of the macro and the counter's rtl, paused at each valid pulse.
 
     The run stops once the falling edge of the last pulse it needs is in. at_report maps a report
@@ -191,7 +208,7 @@ def coupled(name, code, supply, reports, limit, saved, at_report=None, extra_fix
     # the counter's xspice devices would cut trtol from 7 to 1, and the rings-alone runs that
     # give the free-running offsets keep 7, so the coupled runs are held at 7 as well
     lines = [f"save {vectors}", "set xtrtol=7", alters, settings, "stop when v(valid) > $&dhalf",
-             f"tran 20p {limit:.6g}"]
+             f"tran {step * 1e12:.4g}p {limit:.6g}"]
     for report in range(1, reports + 1):
         if report > 1:
             lines += ["delete all", "stop when v(valid) > $&dhalf", "resume"]

@@ -10,7 +10,7 @@ SAVED = ["en", "q", "ref_clk", "valid", "pin_tload"] + [f"c{bit}" for bit in ran
 
 
 def loaded_run():
-    """One more free-running run of the dut at the chosen code with the load on."""
+    """One more free-running run of the dut at the chosen code with the load on, on the joint rail."""
     return """
 .control
 foreach bit 3 2 1 0
@@ -20,7 +20,9 @@ end
 alter vtload dc = $&vsup
 alter @ven_dut[pulse] = [ 0 $&vsup 1n 100p 100p 1 2 ]
 set ring_tap = dut_tap
+alter vavdd dc = $dut_supply
 .include $ROOT/benches/include/free_period.sp
+alter vavdd dc = $&vsup
 let x = 100*($ref_period/free_period - 1)
 echo "free_loaded_offset_pct = $&x"
 .endc

@@ -146,6 +146,47 @@ def window_offsets(time, dut, ref, level, start, end, periods=20):
     return numpy.array(offsets)
 
 
+def cycles_between(edges, start, end):
+    """Periods of a clock, with fractions, between two times, from its rising edges."""
+    if len(edges) < 2 or start < edges[0] or end > edges[-1]:
+        raise MeasurementError("the window does not lie inside the clock's edges")
+    index = numpy.arange(len(edges))
+    return float(numpy.interp(end, edges, index) - numpy.interp(start, edges, index))
+
+
+def coupled_offset(time, dut, ref, level, windows):
+    """Offset in % of the dut ring over whole beats of a coupled run, with both mean periods.
+
+    windows are (start, end) pairs, each one whole beat between taken edges of q.
+    """
+    if len(windows) == 0:
+        raise MeasurementError("no whole beat to average over")
+    dut_edges = crossings(time, dut, level, +1)
+    ref_edges = crossings(time, ref, level, +1)
+    span = dut_cycles = ref_cycles = 0.0
+    for start, end in windows:
+        if end <= start:
+            raise MeasurementError(f"a beat window ends at {end:.6g} s before it starts at {start:.6g} s")
+        span += end - start
+        dut_cycles += cycles_between(dut_edges, start, end)
+        ref_cycles += cycles_between(ref_edges, start, end)
+    return 100 * (dut_cycles / ref_cycles - 1), span / dut_cycles, span / ref_cycles
+
+
+def mean_over(time, value, windows):
+    """Time average of a waveform over a set of windows, with its samples at any spacing."""
+    total = area = 0.0
+    for start, end in windows:
+        inside = (time > start) & (time < end)
+        points = numpy.concatenate(([start], time[inside], [end]))
+        levels = numpy.interp(points, time, value)
+        area += float(numpy.sum(0.5 * (levels[1:] + levels[:-1]) * numpy.diff(points)))
+        total += end - start
+    if total <= 0:
+        raise MeasurementError("no time to average over")
+    return area / total
+
+
 def load_shift(free_low_pct, free_high_pct, counts_low, counts_high):
     """Known-load shift in points: free-running, measured from averaged counts, and their difference."""
     if len(counts_low) == 0 or len(counts_high) == 0:

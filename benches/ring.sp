@@ -6,6 +6,7 @@ kinbeat ring bench: each ring alone at the nominal code
 
 .control
 save v(dut_tap) v(ref_tap)
+set tran_step = 20p
 
 * dut alone, code 1000
 alter @ven_ref[pulse] = [ 0 0 1n 100p 100p 1 2 ]

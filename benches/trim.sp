@@ -6,6 +6,7 @@ kinbeat trim bench: offset of every dut code against the reference, rings alone
 
 .control
 save v(dut_tap) v(ref_tap)
+set tran_step = 20p
 
 * reference alone
 alter @ven_dut[pulse] = [ 0 0 1n 100p 100p 1 2 ]

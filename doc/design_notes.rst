@@ -174,6 +174,79 @@ The following were tried on a 300 ns whole-circuit deck at typical and on rings-
 
 With all the kept changes the clean-clone CI run of commit 7cd3ba3 took 2.22 CPU-hours and 19 minutes on 8 cores (7932 s of ngspice: load 1986 s, count 1498 s, trim_search 1320 s, supply 1266 s, the trim fault 673 s, trim 601 s, beat 268 s, idd 163 s, ring 81 and 76 s), within the plan's 3 CPU-hours and 30 minutes. On a 2-core machine that CPU time alone amounts to about 67 minutes (not run there).
 
+Count read high against rings alone on their own rails
+-------------------------------------------------------
+
+At commit 8a8005b the first valid count at ss_cold read 110, and 111 after 1 us of stress, against a free-running beat ratio of 109.20, and every other corner run read about one count high as well. The count agreed with the analog ``ref_clk`` edges, so the beat itself was long. With the same circuits, the rings-alone runs of the count bench put the DUT rail at 1.59958 V and the reference rail at 1.59953 V, each ring drawing only its own current through the joined headers, while in the coupled run both rails sat at 1.59923 V (ss_cold, code 1000, schematic). The reference side draws more because it carries the clock buffer and the sampler, so the two rings alone saw rails 0.05 mV apart, about 0.01 points of offset at 0.22 points per mV.
+
+Each ring alone is now run once more at the chosen code with ``avdd`` lowered by the drop that the other ring makes on its rail, which is that rail in the other ring's own run less its level with both rings stopped. The network from ``avdd`` to the rails is linear at these currents, so this puts each rail where the coupled run has it (1.59923 and 1.59922 V at ss_cold, against 1.599237 and 1.599225 V in a coupled run of the same circuits). The free-running offset at ss_cold became 0.9045% (110.56 counts), and the two count errors 0.56 and 0.44 counts. Every bench that compares counts with free-running offsets (count, load, beat, supply) and the trim search take these joint-rail runs. The trim bench's steps and the ring bench's frequencies still come from each ring on its own rail, since a step compares two codes of the same ring.
+
+Rings pulled through the joined rail
+------------------------------------
+
+The count bench prints the count that the coupled run's own mean tap periods predict over the beats that the counter measured, less the count that the free-running offset predicts. Cut runs at ss_cold found where the rest of the difference goes. Each runs the rings-alone search and a coupled run of the core fixture for about three beats, with no counter, and replaces one part of the path with an ideal element in every one of its runs (``benches/pulling_probe.py``, the ``pulling_cut`` runs of the ``records`` make target, on the circuits of commit 8a8005b). The figure is the coupled count less the free-running one, with its sign, so a positive figure is a beat lengthened by the coupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut (ss_cold unless named)
+     - 20 ps step
+     - 10 ps step
+     - 5 ps step
+   * - none
+     - -0.22
+     - -0.13
+     - -0.17
+   * - each rail on an ideal supply, join open
+     - +0.11
+     - +0.02
+     -
+   * - join open, each ring on its own header
+     - +0.02
+     - -0.04
+     -
+   * - ``avdd`` without the pin's 0.5 Ohm
+     - -0.19
+     -
+     -
+   * - clock buffer on an ideal supply
+     - -0.08
+     - -0.12
+     -
+   * - sampler and clock buffer held still, taps loaded by capacitors
+     - -0.16
+     - -0.20
+     -
+   * - sampler clocked from an ideal source
+     - -0.13
+     - failed ("timestep too small")
+     -
+   * - none, ff_cold
+     - +0.16
+     - -0.03
+     - -0.07
+   * - each rail on an ideal supply, ff_cold
+     -
+     - -0.01
+     -
+   * - join open, ff_cold
+     -
+     - -0.02
+     -
+   * - none, tt
+     -
+     -
+     - 0.00
+
+Only the cuts that open the joined rail remove the coupling, so the rings pull each other through the rail that the join makes common. At 5 ps it is about 0.17 counts at ss_cold, 0.07 at ff_cold and none at typical. The headers and the join hold that rail's impedance near 1 Ohm at the ring frequency, where the 228 pF of decap is about 4 Ohm, so more decap barely moves it, and wider headers would double their power-down leakage. The circuit is therefore left as it is, with the coupling at about a third of the 0.5-count row.
+
+The cuts that keep the join differ from one another by no more than the step changes them. At a 20 ps step the rings-alone and the coupled runs carry period errors that do not cancel, because the coupled run's steps follow the edges of both rings. This moved the figure by about 0.1 counts at ss_cold, and by 0.5 counts in the count bench at ff_cold, where the period is 3 ns. The count bench now runs its joint-rail runs and its coupled run at a largest step of a 300th of the reference period where that is under 20 ps (10 ps at ff_cold, 14 ps at typical), and its pulling figure at ff_cold fell from 0.49 to 0.12 counts and at typical from 3.17 to 0.07. The 3.17 was a fault of the first figure, which averaged from the first taken edge after the wake. That edge is no beat edge when ``q`` rises as its clamp releases, so the figure now takes the beats that the counter measured for its reports.
+
+Counter missed setup at the slow corner
+---------------------------------------
+
+Through the kit's stock flow on sky130hd at 2.5 ns, ss_100C_1v60 and a 5% derate, the counter of commit 8a8005b missed setup by 0.13 ns on ``quiet[4]`` to ``quiet[3]``, a path of a ``dfrtp_1`` and three gates. With this project's flow configuration the same RTL reported -0.122 ns at global route and met setup by only 0.029 ns once routed, and its synthesised netlist missed by 0.25 ns. At the slow corner a ``dfrtp_1`` takes 0.81 ns from clock to Q and 0.27 ns of setup, which leaves room for about two gates. The counter now registers every compare, carry and load select a cycle ahead from the value that its register takes at the next edge. The hold-off counts in a 9-bit Johnson code, so a step is a shift and its end decodes from two bits, and each bit of the period count toggles on a registered carry. Its latency and its behaviour at the pins are unchanged (25 directed cases, the bridge test at 1.6 and 1.95 V, and 2.4 million cycles side by side with the old RTL with random beats, bubbles, ``en`` and ``stress``, run outside the project's tests). The flow's adder and half-adder cells put a third cell on the carry and edge-detect paths, so the flow maps no adders. The routed counter meets setup by 0.38 ns and hold by 0.19 ns (``flow`` bench), with at most two logic cells between flip-flops besides buffers that the flow inserts, in 50 flip-flops instead of 33.
+
 Runs outside CI
 ---------------
 

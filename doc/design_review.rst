@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below is a case that failed on the plan as first written, with the fix that the design now carries and the bench or test that covers it. A later reading of the plan added cases R12 to R15, and a reading of the stress-mode plan, with short simulations of a ring behind a resistor and of the header, added R16 to R20. Status says whether the covering test exists in the project now or is still to come.
+The plan was read against the specification by reviewers who had no part in it. Each finding below is a case that failed on the plan as first written, with the fix that the design now carries and the bench or test that covers it. A later reading of the plan added cases R12 to R15, and a reading of the stress-mode plan, with short simulations of a ring behind a resistor and of the header, added R16 to R20. Runs of the landed stress mode, the count bench at every corner and its crossings and the counter through the kit's stock flow, added R21 and R22. Status says whether the covering test exists in the project now or is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Both rings share ``vring`` and one enable, so they age alike and a drift common to both leaves the count near 100.
      - high
      - A ``stress`` pin runs the DUT ring alone on its own rail while the reference rail is switched off and discharged, and the counter holds its measurement state with ``count`` kept.
-     - ``count`` bench at every corner: stress_rail_mv, stress_valid_us and stress_error_counts, each a row of the project's own. Exists. The ageing run that shifts the DUT pfets alone is listed in ``signoff/pending`` until it is recorded.
+     - ``count`` bench at every corner: stress_rail_mv, stress_valid_us and stress_error_counts, each a row of the project's own. Exists. The ageing run that shifts the DUT pfets alone is recorded in the design notes (Runs outside CI, Ageing of the DUT ring alone) and is the ``records`` make target's ``ageing_code7_3mv`` and ``ageing_code7_10mv`` runs.
    * - R13
      - A bubble at the falling transition of ``q`` (1 1 0 1 0 0) holds a rising edge that a hold-off started only at taken edges would take, halving the count.
      - high
@@ -112,3 +112,13 @@ The plan was read against the specification by reviewers who had no part in it. 
      - medium
      - The stress sequence runs inside the count bench, the load bench takes both settings in one run, whole-circuit runs stop once their last count is in, rings-alone runs stop at their last edge, each bit's switch drivers are one sized driver, and the search runs no code twice. The whole-circuit runs keep the rings-alone ``trtol`` of 7, the beat bench holds its noise for 50 ps, and the macro simulates 245 transistor instances instead of 370 (the enable block in 52 devices, each trim bit as one unit device with a multiplier).
      - CI prints each bench's ngspice run time and the total CPU and wall time of the run. The clean-clone run of commit 7cd3ba3 took 2.22 CPU-hours and 19 minutes on 8 cores.
+   * - R21
+     - The coupled count read high against the free-running beat ratio at every corner run, 110 and 111 after stress against 109.20 at ss_cold, which left 0.2 counts of the 2-count limit once quantisation is added.
+     - high
+     - Cut runs placed most of it in the benches, not in the circuit. A ring running alone drew only its own current through the joined headers, so its rail stood higher than in measure mode. The rings-alone runs at the chosen code are now repeated with ``avdd`` lowered by the drop that the other ring makes on that ring's rail. The coupling that remains goes through the joined rail and is 0.13 counts at ss_cold. The count bench's runs take a time step of a 300th of the reference period where that is under 20 ps, because at 20 ps the rings-alone and coupled runs carried period errors up to half a count apart at ff_cold.
+     - ``count`` bench pulling_counts at every corner, a row of the project's own at most 0.5 counts, with error_counts and stress_error_counts beside it. The cut runs are the ``records`` make target's ``pulling_cut`` runs, listed in the design notes. Exists.
+   * - R22
+     - The counter through the kit's stock flow on sky130hd at 2.5 ns and ss_100C_1v60 with a 5% derate missed setup by 0.13 ns on a path of three gates after a flip-flop.
+     - medium
+     - Every compare, carry and load select of the counter is registered a cycle ahead, so at most two cells lie between flip-flops, with the behaviour at its pins unchanged.
+     - ``flow`` bench (setup and hold slack at the slow and fast corners, route violations, period and derate), the 25 directed cases and the bridge test. Exists.

@@ -228,3 +228,108 @@ def test_stress_figures_refuse_a_count_in_stress_or_no_stress():
     data["valid"] = numpy.where(data["time"] < 2e-6, data["valid"], 0.0)
     with pytest.raises(measure.MeasurementError):
         count.stress_figures(data, 1.0, 1.8, 1.8)
+
+
+def test_coupled_offset_known_periods_and_sign():
+    time = numpy.linspace(0, 1.2e-6, 1200001)
+    dut = square(time, 4.0e-9, delay=0.3e-9)
+    ref = square(time, 4.04e-9, delay=1.1e-9)
+    windows = [(100e-9, 500e-9), (600e-9, 1000e-9)]
+    offset, dut_period, ref_period = measure.coupled_offset(time, dut, ref, 0.9, windows)
+    assert offset == pytest.approx(1.0, abs=1e-3)
+    assert dut_period == pytest.approx(4.0e-9, rel=1e-5)
+    assert ref_period == pytest.approx(4.04e-9, rel=1e-5)
+    offset, _, _ = measure.coupled_offset(time, ref, dut, 0.9, windows)
+    assert offset == pytest.approx(100 * (4.0 / 4.04 - 1), abs=1e-3)
+
+
+def test_coupled_offset_catches_a_factor_of_two():
+    time = numpy.linspace(0, 1.2e-6, 1200001)
+    dut = square(time, 2.0e-9)
+    ref = square(time, 4.04e-9)
+    offset, dut_period, _ = measure.coupled_offset(time, dut, ref, 0.9, [(100e-9, 1000e-9)])
+    assert dut_period == pytest.approx(2.0e-9, rel=1e-5)
+    assert offset == pytest.approx(102.0, abs=1e-2)
+
+
+def test_coupled_offset_refuses_bad_windows():
+    time = numpy.linspace(0, 1.2e-6, 120001)
+    dut = square(time, 4.0e-9)
+    ref = square(time, 4.04e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.coupled_offset(time, dut, ref, 0.9, [])
+    with pytest.raises(measure.MeasurementError):
+        measure.coupled_offset(time, dut, ref, 0.9, [(500e-9, 100e-9)])
+    with pytest.raises(measure.MeasurementError):
+        measure.coupled_offset(time, dut, ref, 0.9, [(100e-9, 1.5e-6)])
+    with pytest.raises(measure.MeasurementError):
+        measure.coupled_offset(time, dut, numpy.zeros_like(time), 0.9, [(100e-9, 500e-9)])
+
+
+def test_mean_over_uneven_samples():
+    time = numpy.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    value = 2.0 * time
+    assert measure.mean_over(time, value, [(1.0, 4.0)]) == pytest.approx(5.0)
+    assert measure.mean_over(time, value, [(0.0, 2.0), (8.0, 10.0)]) == pytest.approx(10.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_over(time, value, [])
+
+
+def pulling_trace(dut_period=4.0e-9, ref_period=4.04e-9):
+    """Taps running through the stress unchanged, q rising every 101 reference periods, one stress pulse.
+
+    A first rising edge of q 25 periods after the wake is no beat edge, and a valid pulse with the
+    count 101 follows every taken edge after the first of each stretch by three periods.
+    """
+    time = numpy.linspace(0, 2.5e-6, 2500001)
+    data = {"time": time}
+    data["en"] = numpy.where(time > 10e-9, 1.8, 0.0)
+    data["stress"] = numpy.where((time > 1.0e-6) & (time < 1.3e-6), 1.8, 0.0)
+    data["ref_clk"] = square(time, ref_period)
+    data["xmacro.dut_tap"] = square(time, dut_period)
+    data["xmacro.ref_tap"] = square(time, ref_period)
+    data["xmacro.vdut"] = numpy.full_like(time, 1.6)
+    data["xmacro.vref"] = numpy.full_like(time, 1.5)
+    beat = 101 * ref_period
+    q = numpy.where(numpy.mod(time - 250e-9, beat) < beat / 2, 1.8, 0.0)
+    q[time < 10e-9 + 25 * ref_period] = 0.0
+    q[(time >= 10e-9 + 25 * ref_period) & (time < 170e-9)] = 1.8
+    q[(time >= 170e-9) & (time < 250e-9)] = 0.0
+    data["q"] = q
+    taken_wake = [250e-9 + k * beat for k in range(2)]
+    taken_stress = [250e-9 + k * beat for k in range(3, 6)]
+    starts = [t + 3 * ref_period for t in taken_wake[1:] + taken_stress[1:]]
+    data["valid"] = pulses(time, starts, ref_period)
+    for bit in range(8):
+        data[f"c{bit}"] = numpy.full_like(time, 1.8 * ((101 >> bit) & 1))
+    return data
+
+
+def test_pulling_figures_known_offsets():
+    figures = dict(count.pulling_figures(pulling_trace(), 1.0, 1.8, 1.8))
+    assert figures["coupled_beats"] == 3
+    assert figures["coupled_offset_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["pulling_counts"] == pytest.approx(0.0, abs=0.02)
+    assert figures["coupled_rail_dut_v"] == pytest.approx(1.6)
+    assert figures["coupled_rail_ref_v"] == pytest.approx(1.5)
+    # a free-running offset of 0.99% predicts 101.01 counts
+    figures = dict(count.pulling_figures(pulling_trace(), 0.99, 1.8, 1.8))
+    assert figures["pulling_counts"] == pytest.approx(1.01, abs=0.02)
+    figures = dict(count.pulling_figures(pulling_trace(), 1.01, 1.8, 1.8))
+    assert figures["pulling_counts"] == pytest.approx(0.99, abs=0.02)
+
+
+def test_counted_beats_skip_the_edge_before_the_first_beat():
+    windows = count.counted_beats(pulling_trace(), 1.8, 1.8)
+    beat = 101 * 4.04e-9
+    assert len(windows) == 3
+    for start, end in windows:
+        assert end - start == pytest.approx(beat, rel=1e-3)
+    assert windows[0][0] == pytest.approx(250e-9, abs=1e-10)
+
+
+def test_pulling_figures_refuse_a_run_with_no_count():
+    data = pulling_trace()
+    data["valid"] = numpy.zeros_like(data["time"])
+    with pytest.raises(measure.MeasurementError):
+        count.pulling_figures(data, 1.0, 1.8, 1.8)

@@ -1,7 +1,8 @@
 * stops a rings-alone transient at its 14th rising tap edge and takes the period over the last 10
 * ring_tap names the running ring's tap; a tap that starts high counts one edge early, so one more is taken
+* tran_step is the largest time step
 stop when v($ring_tap) > $&vhalf
-tran 20p 400n
+tran $tran_step 400n
 repeat 14
   delete all
   stop when v($ring_tap) < $&vhalf

@@ -1,0 +1,29 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import drive  # noqa: E402
+
+
+def test_halve_steps_in_every_form():
+    deck = "\n".join([
+        ".control",
+        "set tran_step = 20p",
+        "set step_periods = 300",
+        "tran 19.51p 3.2e-06",
+        "  tran 20p 400n",
+        "echo tran 20p is a comment here",
+        ".endc",
+    ])
+    halved = drive.halve_steps(deck).splitlines()
+    assert halved[1] == "set tran_step = 10p"
+    assert halved[2] == "set step_periods = 600"
+    assert halved[3] == "tran 9.755p 3.2e-06"
+    assert halved[4] == "  tran 10p 400n"
+    assert halved[5] == "echo tran 20p is a comment here"
+
+
+def test_halve_steps_leaves_other_lines():
+    deck = "vclk clk 0 pulse(0 1.8 0 20p 20p 1n 2n)\n.tran 20p 1u\n"
+    assert drive.halve_steps(deck) == deck
