@@ -128,7 +128,7 @@ Self-test
 Characteristics
 ---------------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 7cd3ba3, whose circuits, benches and configuration are unchanged since. They are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated. The matched core is not drawn yet, so no figure is from an extracted layout, and the rows that the specification binds on extracted transistors are met on the schematic with extraction pending.
+The figures are from one run of ``.ci/run`` on a clean clone of commit 415e763. The analog figures are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated, and the counter's slack is from its routed netlist. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode. The matched core is not drawn yet, so no figure is from an extracted layout, and the rows that the specification binds on extracted transistors are met on the schematic with extraction pending.
 
 .. list-table::
    :header-rows: 1
@@ -151,23 +151,23 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 7cd3ba3, 
      - 
    * - Offset after trim, 30 mismatch samples at ss_cold and ss_hot
      - 
-     - 0.883 to 1.113%, codes 5 to 11
+     - 0.875 to 1.102%
      - 0.8 to 1.2%
    * - Sigma of the offset at code 1000, 30 mismatch samples
      - 
-     - 0.19% (ss_hot) to 0.30% (ss_cold)
+     - 0.19% (ss_hot) to 0.295% (ss_cold)
      - at most 0.35%
    * - Known-load shift
-     - 0.263 points
-     - 0.236 to 0.269 points
+     - 0.264 points
+     - 0.234 to 0.273 points
      - 0.2 to 0.3 points
    * - Known-load measured less free-running shift
-     - 0.0027 points
-     - at most 0.0056 points
+     - 0.0040 points
+     - at most 0.0042 points
      - at most 0.03 points
    * - First valid count less free-running beat ratio
-     - 0.75 counts
-     - 0.16 to 0.84 counts
+     - 0.65 counts
+     - 0.32 to 0.65 counts
      - at most 2 counts
    * - Count time at the code nearest 1%
      - 0.41 us
@@ -178,13 +178,21 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 7cd3ba3, 
      - 0.57 to 1.17 us
      - at most 2.5 us
    * - Stress falling to first valid count
-     - 0.60 us
-     - 0.46 to 1.36 us
+     - 0.57 us
+     - 0.57 to 1.36 us
      - at most 2.5 us
    * - First valid count after stress less free-running beat ratio
-     - 0.25 counts
-     - 0.16 to 1.80 counts
+     - 0.35 counts
+     - 0.35 to 0.68 counts
      - at most 2 counts
+   * - Count from the coupled run's mean tap periods less the count from the free-running offset
+     - 0.07 counts
+     - 0.03 to 0.16 counts
+     - at most 0.5 counts
+   * - Counter setup and hold slack at 2.5 ns, ss_100C_1v60 and ff_n40C_1v95, 5% derate
+     - 
+     - 0.383 ns (setup, slow), 0.185 ns (hold, fast), routed
+     - at least 0 ns
    * - Reference rail, last half of 1 us of stress
      - 0.028 mV
      - at most 0.12 mV
@@ -218,7 +226,7 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 7cd3ba3, 
      - 0 to 0.025 points
      - 0.02 points (stretch, not met)
 
-Four consecutive counts at typical with ring jitter injected read 94, 94, 94 and 94 against a free-running beat ratio of 94.25, a worst error of 0.25 counts against the limit of 2. The jitter is an estimate, because ngspice devices are silent in transient: seeded current sources sized from a ``.noise`` run of single ring stages stand in for it.
+Four consecutive counts at typical with ring jitter injected read 94, 94, 94 and 94 against a free-running beat ratio of 94.59, a worst error of 0.59 counts against the limit of 2. The jitter is an estimate, because ngspice devices are silent in transient: seeded current sources sized from a ``.noise`` run of single ring stages stand in for it.
 
 The plots are made by ``doc/plots.py`` from the same run. The first shows the free-running offset of every DUT code at the five corners, and the second the wake at typical with its first valid count, 1 us of stress and the first valid count after it.
 
@@ -229,4 +237,4 @@ The plots are made by ``doc/plots.py`` from the same run. The first shows the fr
 Limitations
 -----------
 
-The count does not carry the sign of the offset, so a DUT that ages past the reference reads as a smaller positive offset. The reference ring ages during the measure windows, so they must stay short against the stress time. The headers' leakage dominates the power-down current at the hot fast corner. The telegraph-trap estimator, the Python model, the counter's flow and the layout of the matched core are not built yet.
+The count does not carry the sign of the offset, so a DUT that ages past the reference reads as a smaller positive offset. The reference ring ages during the measure windows, so they must stay short against the stress time. The headers' leakage dominates the power-down current at the hot fast corner. The telegraph-trap estimator, the Python model and the layout of the matched core are not built yet.

@@ -29,33 +29,37 @@ Between measurements the host keeps the macro in stress mode. The DUT ring then 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7cd3ba3 (whose circuits, benches and configuration are unchanged since), at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. The matched core is not drawn yet, so the rows that the specification binds on extracted transistors are met on the schematic, extraction pending.
+The figures below come from one run of `.ci/run` on a clean clone of commit 415e763, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every analog figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. The matched core is not drawn yet, so the rows that the specification binds on extracted transistors are met on the schematic, extraction pending. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
 | DUT ring frequency | 100 to 400 MHz | 162.4 to 335.7 MHz | ss_hot, ff_cold | met on the schematic, extraction pending |
 | reference ring frequency | 100 to 400 MHz | 160.9 to 333.2 MHz | ss_hot, ff_cold | met on the schematic, extraction pending |
 | largest trim step | at most 0.3% | 0.275% | ss_cold | met |
-| offset after trim, 30 mismatch samples | 0.8 to 1.2% | 0.883 to 1.113% | ss_cold | met, codes 5 to 11 |
-| known-load shift | 0.2 to 0.3 points | 0.236 to 0.269 | ss_cold, ff_cold | met on the schematic, extraction pending |
-| known-load accuracy | at most 0.03 points | 0.0056 | ss_hot | met on the schematic, extraction pending |
+| offset after trim, 30 mismatch samples | 0.8 to 1.2% | 0.875 to 1.102% | ss_cold | met |
+| known-load shift | 0.2 to 0.3 points | 0.234 to 0.273 | ss_cold, ff_hot | met on the schematic, extraction pending |
+| known-load accuracy | at most 0.03 points | 0.0042 | ss_hot | met on the schematic, extraction pending |
 | count time at 1% | at most 1 us | 0.705 us | ss_hot | met on the schematic, extraction pending |
-| first valid count less the free-running beat ratio | at most 2 counts | 0.84 (110 against 109.16) | ss_hot | met |
-| four counts at typical with injected jitter | at most 2 counts | 0.25 (counts 94, 94, 94, 94 against 94.25) | tt | met |
+| first valid count less the free-running beat ratio | at most 2 counts | 0.65 (94 against 94.65) | tt | met |
+| four counts at typical with injected jitter | at most 2 counts | 0.59 (counts 94, 94, 94, 94 against 94.59) | tt | met |
 | power-down release to first valid count | at most 2.5 us | 1.17 us | ss_hot | met |
 | power-down current | at most 500 nA | 314 nA | ff_hot | met |
 | active current at typical | at most 0.8 mA | 0.724 mA | tt | met |
 | offset moved by a 100 mV supply step (stretch) | at most 0.02 points | 0.025 | ss_cold | not met, gates nothing |
-| model agreement, telegraph-trap recovery, logic bench, reset test, counter flow | | | | not built, in `signoff/pending` |
+| counter setup slack, ss_100C_1v60 and ff_n40C_1v95, 2.5 ns, 5% derate | at least 0 ns | 0.383 ns | slow | met on the routed counter |
+| counter hold slack, same corners | at least 0 ns | 0.185 ns | fast | met on the routed counter |
+| route violations of the counter | none | 0 | | met |
+| model agreement, telegraph-trap recovery, logic bench, reset test | | | | not built, in `signoff/pending` |
 
 Rows of the project's own, at every corner:
 
 | row | limit | worst | at |
 |---|---|---|---|
-| sigma of the free-running offset at code 1000, 30 samples | at most 0.35% | 0.30% | ss_cold |
+| sigma of the free-running offset at code 1000, 30 samples | at most 0.35% | 0.295% | ss_cold |
 | reference rail over the last half of 1 us of stress | at most 50 mV | 0.12 mV | ff_hot |
 | stress falling to the first valid count | at most 2.5 us | 1.36 us | ss_hot |
-| first valid count after stress less the beat ratio | at most 2 counts | 1.80 (111 against 109.20) | ss_cold |
+| first valid count after stress less the beat ratio | at most 2 counts | 0.68 (109 against 109.68) | ss_hot |
+| pulling: count from the coupled run's mean tap periods less the count from the free-running offset | at most 0.5 counts | 0.16 | ss_cold |
 | peak avdd current at wake | at most 40 mA | 20.8 mA | tt |
 | lower rail at its ring's release | at least 95% of avdd | 99.98% | ff_hot |
 | mean vdut less vref in measure mode | at most 0.03 mV | 0.022 mV | ff_cold |
@@ -64,14 +68,14 @@ The jitter of the beat bench is an estimate: ngspice devices are silent in trans
 
 ## Getting started
 
-The machine needs ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, Python 3 and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. These two commands do all the set-up:
+The machine needs ngspice with XSPICE d_cosim, Icarus Verilog, Yosys, the kit's OpenROAD flow scripts (`$FLOW_HOME`) with OpenSTA, Python 3 and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. These two commands do all the set-up:
 
 ```
 make count    # at typical, the whole circuit wakes, counts, runs 1 us of stress and counts again
 make test     # installs the test packages and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 19 minutes on 8 cores and 2.22 CPU-hours in all (of which 2.20 hours were ngspice runs), within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 21 minutes on 8 cores and 2.12 CPU-hours in all (of which 2.11 hours were ngspice runs), within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
 
 ## Pins
 
@@ -93,7 +97,9 @@ make test     # installs the test packages and runs the project's own tests
 |---|---|
 | circuits | one SPICE subcircuit a block, `core.sp` and the macro `kinbeat.sp` |
 | rtl | the beat counter |
+| flow | the counter's configuration and constraints for the kit's stock OpenROAD flow (`make flow`) |
 | benches | ngspice benches, the scripts that drive the whole-circuit runs and their measurements |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | the project's own tests, with their inputs in `tests/cases` |
 | doc | datasheet, design review and design notes |
+| records | runs outside CI (`make records`): crossings, fixed codes, ageing and the cut runs of the coupling path |
