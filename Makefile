@@ -1,11 +1,15 @@
 .PHONY: all count test signoff records clean
 
-all: rtl
+all: rtl layout
 
 include rtl/rtl.mk
 
 count: all
 	signoff sim signoff/kinbeat.toml count --corner tt
+
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
 
 .PHONY: flow
 flow:
@@ -66,3 +70,4 @@ records: all
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=open_join -D step_ps=10 --corner ff_cold
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner ff_cold
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner tt
+	signoff sim records/core_records.toml trim_extracted --corner ss_cold,ss_hot,tt,ff_cold,ff_hot

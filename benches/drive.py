@@ -11,6 +11,7 @@ import measure
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COUNTER_IMAGE = os.path.join(ROOT, "build", "rtl", "beat_counter.vvp")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 # the shim prints this as an error but carries on with its own time a few ps ahead
 REVERSAL = "time reversal"
 FAILURES = re.compile(r"error|out of interval|failed|no such vector|not found|could not", re.IGNORECASE)
@@ -31,14 +32,37 @@ class StepError(MeasurementError):
 
 
 def inline(path, seen=()):
-    """Text of a project file with its includes expanded and $ROOT replaced."""
+    """Text of a project file with its includes expanded and $ROOT replaced.
+
+    A file whose subcircuits all come with the sign-off netlist, such as the core once its layout
+    is extracted, is left out, so the deck holds one definition of each.
+    """
     path = os.path.abspath(path)
     if path in seen:
         raise MeasurementError(f"{path} includes itself")
     if not os.path.isfile(path):
         raise MeasurementError(f"no file {path}")
     with open(path) as handle:
-        return inline_text(handle.read(), os.path.dirname(path), seen + (path,))
+        text = handle.read()
+    defined = subcircuits(text)
+    if defined and defined <= netlist_subcircuits():
+        return f"* {os.path.relpath(path, ROOT)} comes with the sign-off netlist"
+    return inline_text(text, os.path.dirname(path), seen + (path,))
+
+
+def subcircuits(text):
+    return {match.lower() for match in SUBCIRCUIT.findall(text)}
+
+
+def netlist_subcircuits():
+    """Subcircuits that signoff supplies to the bench, as a set of names."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return set()
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no netlist {path}")
+    with open(path) as handle:
+        return subcircuits(handle.read())
 
 
 def inline_text(text, folder=ROOT, seen=()):

@@ -16,14 +16,4 @@ xref_buffer vref avss ref_ring_tap en_tap ref_tap tap_buffer
 
 * sampler, in the reference domain
 xsampler vref avss dut_tap ref_tap q sampler
-
-* wire estimates
-* heavy node strap across bank and load, short tap stubs, tap buffer to sampler runs
-cw_dut_n0 dut_n0 avss 12f
-cw_ref_n0 ref_n0 avss 12f
-cw_dut_ring_tap dut_ring_tap avss 1f
-cw_ref_ring_tap ref_ring_tap avss 1f
-cw_dut_tap dut_tap avss 6f
-cw_ref_tap ref_tap avss 6f
-cw_q q avss 3f
 .ends core

@@ -247,6 +247,21 @@ Counter missed setup at the slow corner
 
 Through the kit's stock flow on sky130hd at 2.5 ns, ss_100C_1v60 and a 5% derate, the counter of commit 8a8005b missed setup by 0.13 ns on ``quiet[4]`` to ``quiet[3]``, a path of a ``dfrtp_1`` and three gates. With this project's flow configuration the same RTL reported -0.122 ns at global route and met setup by only 0.029 ns once routed, and its synthesised netlist missed by 0.25 ns. At the slow corner a ``dfrtp_1`` takes 0.81 ns from clock to Q and 0.27 ns of setup, which leaves room for about two gates. The counter now registers every compare, carry and load select a cycle ahead from the value that its register takes at the next edge. The hold-off counts in a 9-bit Johnson code, so a step is a shift and its end decodes from two bits, and each bit of the period count toggles on a registered carry. Its latency and its behaviour at the pins are unchanged (25 directed cases, the bridge test at 1.6 and 1.95 V, and 2.4 million cycles side by side with the old RTL with random beats, bubbles, ``en`` and ``stress``, run outside the project's tests). The flow's adder and half-adder cells put a third cell on the carry and edge-detect paths, so the flow maps no adders. The routed counter meets setup by 0.38 ns and hold by 0.19 ns (``flow`` bench), with at most two logic cells between flip-flops besides buffers that the flow inserts, in 50 flip-flops instead of 33.
 
+Generator width is per finger
+-----------------------------
+
+The bank's bit drivers were first drawn with the schematic's width and finger count given to the MOSFET generator (``w 0.84 nf 2`` for bit 1), and LVS failed on every driver but bit 0's, because the generator takes ``w`` per finger while the schematic's ``w`` is the total. The drivers are now drawn with the schematic's width divided by its fingers. The ring's wide devices (the 32 um release nfets, the 22 um and 8 um pfets) are drawn in 8, 8 and 2 fingers of the same total width, which LVS merges into the schematic's single devices.
+
+Port labels inside a strap's port
+---------------------------------
+
+A pin label placed on a supply strap that was already a port took the strap's port class and use away (``port 4 nsew`` with no class in the written ``.mag``), and Magic printed "Exactly one label may be present under the cursor box". LVS still matched. The block scripts now make the strap ports first, before the pin labels that sit over them.
+
+Bank wiring raised the trim step on the extracted core
+------------------------------------------------------
+
+The schematic gives each bit of a bank one plate net, so the drawn array joins a bit's units, spread about the array's centre, with metal2 joins and metal4 lanes. With the lanes and switch wiring every unit switches 12.64 to 12.77 fF in the extraction against 9.25 fF of MIM at cap typical, alike for all four bits within 1% and for both banks within 0.02 fF. Each heavy node carries about 49 fF of wiring in all (32 fF of it the bank's node tracks and switch gates, 14 fF inside the ring) against the 12 fF estimate. On the extracted core the rings run at 141.9 to 293.0 MHz (DUT) over the five corners against 162.4 to 335.7 MHz on the schematic (``ring`` bench of ``signoff/core.toml``), and the largest trim step is 0.301% at ss_cold and 0.304% at ss_hot, over the 0.3% limit, against 0.282% at typical and 0.234 to 0.260% at the fast corners (``trim_extracted`` run of ``records/core_records.toml`` at the five corners, on the working tree that drew the core). The largest steps lie between codes 0000 and 0001, where the ring is fastest. This is the first attempt at the drawn core. The macro's benches therefore still simulate the schematic core, and the drawn core is listed in ``signoff/pending``. Shorter joins need a plate net for each unit or pair of units in the schematic, and a smaller step needs a stronger release stage.
+
 Runs outside CI
 ---------------
 

@@ -122,3 +122,27 @@ The plan was read against the specification by reviewers who had no part in it. 
      - medium
      - Every compare, carry and load select of the counter is registered a cycle ahead, so at most two cells lie between flip-flops, with the behaviour at its pins unchanged.
      - ``flow`` bench (setup and hold slack at the slow and fast corners, route violations, period and derate), the 25 directed cases and the bridge test. Exists.
+
+Layout
+------
+
+The matched core is drawn by ``layout/core.tcl`` from the kit's device generators, with one script a block. The matching rules that the plan sets, and how the drawn core follows them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Rule
+     - Drawn
+   * - Both rings side by side in the same orientation, each on its own rail strap
+     - ``xdut`` and ``xref`` are one ring cell placed twice, 20.5 um apart, with ``vdut`` and ``vref`` on separate straps and wells.
+   * - The sampler on the rings' axis with equal tap routes
+     - The tap buffers are mirrored about the axis and their runs to the sampler are mirror images. The ring taps reach their buffers within 0.01 fF of each other, since the DUT run doubles back to match the longer reference run.
+   * - Both banks' units in one common-centroid array of 2 um MIM units ringed by dummies
+     - 30 units in two rows of 15 columns, the banks alternating column by column, with bits 3 and 2 of each bank symmetric about both centre lines and bits 1 and 0 about the vertical one. 38 dummy units on ``avss`` ring the array. Each unit's switch pair and discharge device sit in the same arrangement below (DUT) or above (reference) the array.
+   * - The known loads mirrored
+     - The reference load is the DUT load turned by 180 degrees about the axis, each on its own ring's heavy node run.
+   * - One substrate net
+     - ``avss`` frames the core and ties every block's substrate taps.
+
+The layout fault ``tests/faults/layout_via.patch`` leaves out the vias between the metal4 lane of one DUT column and its switch join, which cuts two bit 3 MIM top plates off their switch. ``signoff/core.toml`` runs it with ``fails = "lvs"`` in every sign-off run of the core.

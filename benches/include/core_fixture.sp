@@ -41,6 +41,17 @@ xjoin avdd vdut vref join_b rail_join
 * core, taps enabled by the reference release
 xcore vdut vref 0 en_dut en_ref en_ring_ref trim3 trim2 trim1 trim0 tload core_q dut_tap ref_tap core
 
+* wire estimates of the schematic core
+* heavy node strap across bank and load, short tap stubs, tap buffer to sampler runs; an extracted
+* core carries its own wiring, so its configuration sets core_wire_estimates to 0
+cw_dut_n0 xcore.dut_n0 0 {12f*core_wire_estimates}
+cw_ref_n0 xcore.ref_n0 0 {12f*core_wire_estimates}
+cw_dut_ring_tap xcore.dut_ring_tap 0 {1f*core_wire_estimates}
+cw_ref_ring_tap xcore.ref_ring_tap 0 {1f*core_wire_estimates}
+cw_dut_tap dut_tap 0 {6f*core_wire_estimates}
+cw_ref_tap ref_tap 0 {6f*core_wire_estimates}
+cw_q core_q 0 {3f*core_wire_estimates}
+
 * next stages
 xclock vref 0 ref_tap core_clock clock_buffer
 xclamp_q avdd 0 en_ring_ref core_q core_q_out output_clamp

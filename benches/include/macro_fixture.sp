@@ -25,3 +25,14 @@ vpin_tload pin_tload_source 0 pwl(0 0 1 0)
 rpin_tload pin_tload_source pin_tload 1k
 
 xmacro avdd 0 en stress pin_trim3 pin_trim2 pin_trim1 pin_trim0 pin_tload q ref_clk kinbeat
+
+* wire estimates of the schematic core
+* heavy node strap across bank and load, short tap stubs, tap buffer to sampler runs; an extracted
+* core carries its own wiring, so its configuration sets core_wire_estimates to 0
+cw_dut_n0 xmacro.xcore.dut_n0 0 {12f*core_wire_estimates}
+cw_ref_n0 xmacro.xcore.ref_n0 0 {12f*core_wire_estimates}
+cw_dut_ring_tap xmacro.xcore.dut_ring_tap 0 {1f*core_wire_estimates}
+cw_ref_ring_tap xmacro.xcore.ref_ring_tap 0 {1f*core_wire_estimates}
+cw_dut_tap xmacro.dut_tap 0 {6f*core_wire_estimates}
+cw_ref_tap xmacro.ref_tap 0 {6f*core_wire_estimates}
+cw_q xmacro.core_q 0 {3f*core_wire_estimates}

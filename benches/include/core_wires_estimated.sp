@@ -1,0 +1,2 @@
+* the core is simulated from its schematic, with estimated wire loads
+.param core_wire_estimates=1

@@ -29,7 +29,7 @@ Between measurements the host keeps the macro in stress mode. The DUT ring then 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 415e763, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every analog figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. The matched core is not drawn yet, so the rows that the specification binds on extracted transistors are met on the schematic, extraction pending. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
+The figures below come from one run of `.ci/run` on a clean clone of commit 415e763, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every analog figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. The matched core is drawn and passes DRC and LVS in its own configuration, but on its extraction the largest trim step misses the 0.3% limit at the slow corners, so the macro's benches still simulate the schematic core and the rows that the specification binds on extracted transistors are met on the schematic, extraction pending. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -97,6 +97,7 @@ make test     # installs the test packages and runs the project's own tests
 |---|---|
 | circuits | one SPICE subcircuit a block, `core.sp` and the macro `kinbeat.sp` |
 | rtl | the beat counter |
+| layout | the matched core in Magic Tcl from the kit's device generators (`make layout`), one script a block |
 | flow | the counter's configuration and constraints for the kit's stock OpenROAD flow (`make flow`) |
 | benches | ngspice benches, the scripts that drive the whole-circuit runs and their measurements |
 | signoff | the sign-off configuration, the locked limits and the pending list |
