@@ -128,7 +128,7 @@ Self-test
 Characteristics
 ---------------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 415e763. The analog figures are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated, and the counter's slack is from its routed netlist. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode. The matched core is drawn, but the macro's figures are from its schematic, so the rows that the specification binds on extracted transistors are met on the schematic with extraction pending (see Layout).
+The figures are from one run of ``.ci/run`` on a clean clone of commit 2e16227. The analog figures are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated, and the counter's slack is from its routed netlist. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode. The matched core is drawn, but the macro's figures are from its schematic, so the rows that the specification binds on extracted transistors are met on the schematic with extraction pending (see Layout).
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +237,7 @@ The plots are made by ``doc/plots.py`` from the same run. The first shows the fr
 Layout
 ------
 
-The matched core (both rings, both trim banks in one common-centroid array of MIM units, both known loads, both tap buffers and the sampler) measures 79.85 um by 82.05 um (6552 um2). It passes the kit's DRC decks and matches its schematic in LVS. On its capacitance-only extraction the rings run at 141.9 to 293.0 MHz (DUT) and 140.5 to 290.4 MHz (reference) over the five corners, and the largest trim step is 0.301% at ss_cold and 0.304% at ss_hot, over the 0.3% limit, because the wiring of the bank raises each unit's switched capacitance from 9.25 fF to about 12.7 fF. These figures are from the extracted layout, with the enable, headers and join as schematics.
+The matched core (both rings, both trim banks in one common-centroid array of MIM units, both known loads, both tap buffers and the sampler) measures 79.85 um by 82.05 um (6552 um2). It passes the kit's DRC decks and matches its schematic in LVS. On its capacitance-only extraction the rings run at 141.9 to 293.0 MHz (DUT) and 140.5 to 290.4 MHz (reference) over the five corners, and the largest trim step is 0.301% at ss_cold and 0.304% at ss_hot, over the 0.3% limit, because the wiring of the bank raises each unit's switched capacitance from 9.25 fF to about 12.7 fF. These figures are from the extracted layout, with the enable, headers and join as schematics: the frequencies from the ring bench of the core's own configuration in the same CI run, the trim steps from the ``trim_extracted`` run outside CI (``make records``).
 
 .. image:: core_layout.png
 

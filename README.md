@@ -29,7 +29,7 @@ Between measurements the host keeps the macro in stress mode. The DUT ring then 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 415e763, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every analog figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. The matched core is drawn and passes DRC and LVS in its own configuration, but on its extraction the largest trim step misses the 0.3% limit at the slow corners, so the macro's benches still simulate the schematic core and the rows that the specification binds on extracted transistors are met on the schematic, extraction pending. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2e16227, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every analog figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. The matched core is drawn and passes DRC and LVS in its own configuration, but on its extraction the largest trim step misses the 0.3% limit at the slow corners, so the macro's benches still simulate the schematic core and the rows that the specification binds on extracted transistors are met on the schematic, extraction pending. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
 
 | row | limit | worst | at | status |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ make count    # at typical, the whole circuit wakes, counts, runs 1 us of stress
 make test     # installs the test packages and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 21 minutes on 8 cores and 2.12 CPU-hours in all (of which 2.11 hours were ngspice runs), within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 19 minutes on 8 cores and 1.98 CPU-hours in all (of which 1.93 hours were ngspice runs), within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
 
 ## Pins
 
