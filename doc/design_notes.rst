@@ -260,7 +260,54 @@ A pin label placed on a supply strap that was already a port took the strap's po
 Bank wiring raised the trim step on the extracted core
 ------------------------------------------------------
 
-The schematic gives each bit of a bank one plate net, so the drawn array joins a bit's units, spread about the array's centre, with metal2 joins and metal4 lanes. With the lanes and switch wiring every unit switches 12.64 to 12.77 fF in the extraction against 9.25 fF of MIM at cap typical, alike for all four bits within 1% and for both banks within 0.02 fF. Each heavy node carries about 49 fF of wiring in all (32 fF of it the bank's node tracks and switch gates, 14 fF inside the ring) against the 12 fF estimate. On the extracted core the rings run at 141.9 to 293.0 MHz (DUT) over the five corners against 162.4 to 335.7 MHz on the schematic (``ring`` bench of ``signoff/core.toml``), and the largest trim step is 0.301% at ss_cold and 0.304% at ss_hot, over the 0.3% limit, against 0.282% at typical and 0.234 to 0.260% at the fast corners (``trim_extracted`` run of ``records/core_records.toml`` at the five corners, on the working tree that drew the core). The largest steps lie between codes 0000 and 0001, where the ring is fastest. This is the first attempt at the drawn core. The macro's benches therefore still simulate the schematic core, and the drawn core is listed in ``signoff/pending``. Shorter joins need a plate net for each unit or pair of units in the schematic, and a smaller step needs a stronger release stage.
+The schematic gives each bit of a bank one plate net, so the drawn array joins a bit's units, spread about the array's centre, with metal2 joins and metal4 lanes. With the lanes and switch wiring every unit switches 12.64 to 12.77 fF in the extraction against 9.25 fF of MIM at cap typical, alike for all four bits within 1% and for both banks within 0.02 fF. Each heavy node carries about 49 fF of wiring in all (32 fF of it the bank's node tracks and switch gates, 14 fF inside the ring) against the 12 fF estimate. On the extracted core the rings run at 141.9 to 293.0 MHz (DUT) over the five corners against 162.4 to 335.7 MHz on the schematic (``ring`` bench of ``signoff/core.toml`` in the CI run of commit 2e16227), and the largest trim step is 0.301% at ss_cold and 0.304% at ss_hot, over the 0.3% limit, against 0.282% at typical and 0.234 to 0.260% at the fast corners (``trim_extracted`` run of ``records/core_records.toml`` at the five corners, on the circuits and the layout that commit 2e16227 draws). The largest steps lie between codes 0000 and 0001, where the ring is fastest. This is the first attempt at the drawn core. The macro's benches therefore still simulate the schematic core, and the drawn core is listed in ``signoff/pending``. Shorter joins need a plate net for each unit or pair of units in the schematic, and a smaller step needs a stronger release stage.
+
+The macro's benches on the extracted core
+-----------------------------------------
+
+The count and load benches were run once on the extracted core, with the enable, headers and join as schematics and the counter's RTL, at the five corners (``count_extracted`` and ``load_extracted`` runs of ``records/kinbeat_extracted_records.toml``, on the circuits, layout and benches of commit ce878e9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, free-running offset
+     - Count error, first and after stress
+     - Pulling
+     - Count time
+     - Known-load shift, error
+   * - tt
+     - 1000, 0.937%
+     - 0.30, 0.30 counts
+     - 0.09 counts
+     - 0.53 us
+     - 0.260, 0.0011 points
+   * - ss_cold
+     - 1000, 0.980%
+     - 0.07, 0.07 counts
+     - 0.03 counts
+     - 0.72 us
+     - 0.229, 0.0008 points
+   * - ss_hot
+     - 1000, 0.998%
+     - 0.78, 0.22 counts
+     - 0.01 counts
+     - 0.74 us
+     - 0.245, 0.0017 points
+   * - ff_cold
+     - 1000, 0.881%
+     - 0.57, 0.57 counts
+     - 0.47 counts
+     - 0.40 us
+     - 0.270, 0.0006 points
+   * - ff_hot
+     - 0111, 0.998%
+     - 0.17, 0.17 counts
+     - 0.18 counts
+     - 0.46 us
+     - 0.257, 0.0023 points
+
+Every row that these benches print holds on the extracted core, but the pulling figure at ff_cold (0.47 counts) comes close to its 0.5-count row, where the schematic read 0.12. The runs cost about twice the schematic's: 3081 s for the count bench and 3896 s for the load bench over the five corners, against 1414 s and 1501 s in the CI run of commit 2e16227, with ten runs sharing the 8 cores. Moving every bench of the macro onto the extracted core would therefore take CI past its 3 CPU-hours unless the coupled runs are made cheaper.
 
 Runs outside CI
 ---------------
