@@ -64,6 +64,8 @@ Rows of the project's own, at every corner:
 | lower rail at its ring's release | at least 95% of avdd | 99.98% | ff_hot |
 | mean vdut less vref in measure mode | at most 0.03 mV | 0.022 mV | ff_cold |
 
+In the core's own configuration (`signoff/core.toml`, same run) the drawn core passes DRC and LVS, the layout fault is caught, and the extracted rings run at 141.9 to 293.0 MHz (DUT) and 140.5 to 290.4 MHz (reference) over the five corners. Those two rows stay open in `signoff/pending`, because the enable, headers and join that feed the core in its bench stay schematic.
+
 The jitter of the beat bench is an estimate: ngspice devices are silent in transient, so seeded current sources sized from a `.noise` run of single ring stages stand in for it.
 
 ## Getting started
