@@ -1,15 +1,20 @@
 .PHONY: all count test signoff records clean
 
-all: rtl layout
+all: rtl extract
 
 include rtl/rtl.mk
 
 count: all
 	signoff sim signoff/kinbeat.toml count --corner tt
 
-.PHONY: layout
+.PHONY: layout extract
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null
+
+# the simulated core: Magic's extraction with its parallel fingers and units merged
+extract: layout
+	signoff extract layout/extract.toml core
+	python3 layout/merge_parallel.py build/extracted/core.spice build/layout/core_extracted.spice
 
 .PHONY: flow
 flow:

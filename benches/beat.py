@@ -11,8 +11,7 @@ SAVED = ["en", "q", "ref_clk", "valid"] + [f"c{bit}" for bit in range(8)]
 # held samples every 50 ps keep the white level of .noise up to a few GHz, beyond the stages' own
 # bandwidth; at 20 ps every new sample cut the time step to a few ps and the run cost four times as much
 SAMPLE = 50e-12
-LIGHT_NODES = ["xdut.s1", "xdut.s2", "xdut.s3", "xdut.s4", "dut_ring_tap",
-               "xdut.s6", "xdut.s7", "xdut.s8", "xdut.s9", "xdut.s10"]
+LIGHT_STAGES = ["s1", "s2", "s3", "s4", "ring_tap", "s6", "s7", "s8", "s9", "s10"]
 
 
 def noise_density(stage):
@@ -30,11 +29,22 @@ echo "density_{stage} = $&density"
     return measure.log_value(log, f"density_{stage}")
 
 
+def ring_net(ring, stage):
+    """A stage output of one ring, named as in the core's netlist.
+
+    The extracted core is flat, so its inner nets carry the instance name joined by an underscore.
+    """
+    if stage == "ring_tap":
+        return f"{ring}_ring_tap"
+    joiner = "." if "ring" in drive.netlist_subcircuits() else "_"
+    return f"x{ring}{joiner}{stage}"
+
+
 def injections(heavy, light):
     """Seeded gaussian currents into every stage of both rings of the macro."""
     lines = []
     for ring in ("dut", "ref"):
-        nodes = [(f"{ring}_n0", heavy)] + [(node.replace("dut", ring), light) for node in LIGHT_NODES]
+        nodes = [(f"{ring}_n0", heavy)] + [(ring_net(ring, stage), light) for stage in LIGHT_STAGES]
         for node, density in nodes:
             sigma = math.sqrt(density / (2 * SAMPLE))
             name = node.replace(".", "_")

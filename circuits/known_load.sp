@@ -13,7 +13,7 @@ xsd g on_n avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * gate load
 * an inverter-style gate pair stays near full oxide capacitance over the whole swing and
 * follows the fet corner as the ring's own stages do, unlike a mim plate
-* 1.4 um by 0.8 um each gives 0.23 to 0.27 points of shift across the corners
-xloadn avss g avss avss sky130_fd_pr__nfet_01v8 w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xloadp vring g vring vring sky130_fd_pr__pfet_01v8 w=1.4 l=0.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* 1.4 um by 1 um each gives 0.23 to 0.27 points of shift across the corners, extracted
+xloadn avss g avss avss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xloadp vring g vring vring sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 .ends known_load

@@ -10,12 +10,12 @@ xbn2 release release_n avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1
 xbp2 release release_n vring vring sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nand2 release stage
-* 32 um nfets and a 22 um xpa2 hold one 9.25 fF trim unit near 0.22% of the period at typical
+* 38 um nfets and a 26 um xpa2 hold one trim unit, bank wiring included, under 0.28% of the period
 * xpa1 only holds n0 high while the ring is stopped, so it is kept small to unload n0
-xna1 n0 release nm avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xna2 nm s10 avss avss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xna1 n0 release nm avss sky130_fd_pr__nfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
+xna2 nm s10 avss avss sky130_fd_pr__nfet_01v8 w=38 l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58
 xpa1 n0 release vring vring sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpa2 n0 s10 vring vring sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xpa2 n0 s10 vring vring sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58
 
 * light stages
 * pfets four times the nfet width, because pfet vth mismatch dominates the offset spread at ss

@@ -262,6 +262,8 @@ Bank wiring raised the trim step on the extracted core
 
 The schematic gives each bit of a bank one plate net, so the drawn array joins a bit's units, spread about the array's centre, with metal2 joins and metal4 lanes. With the lanes and switch wiring every unit switches 12.64 to 12.77 fF in the extraction against 9.25 fF of MIM at cap typical, alike for all four bits within 1% and for both banks within 0.02 fF. Each heavy node carries about 49 fF of wiring in all (32 fF of it the bank's node tracks and switch gates, 14 fF inside the ring) against the 12 fF estimate. On the extracted core the rings run at 141.9 to 293.0 MHz (DUT) over the five corners against 162.4 to 335.7 MHz on the schematic (``ring`` bench of ``signoff/core.toml`` in the CI run of commit 2e16227), and the largest trim step is 0.301% at ss_cold and 0.304% at ss_hot, over the 0.3% limit, against 0.282% at typical and 0.234 to 0.260% at the fast corners (``trim_extracted`` run of ``records/core_records.toml`` at the five corners, on the circuits and the layout that commit 2e16227 draws). The largest steps lie between codes 0000 and 0001, where the ring is fastest. This is the first attempt at the drawn core. The macro's benches therefore still simulate the schematic core, and the drawn core is listed in ``signoff/pending``. Shorter joins need a plate net for each unit or pair of units in the schematic, and a smaller step needs a stronger release stage.
 
+The second attempt took the stronger release stage, because the bank wiring is shared by the common-centroid array and shortening it would need a plate net for each unit. The sizes were chosen on copies of the extracted netlist with only the NAND2 widths scaled (ss_hot): 36 and 25 um gave 0.279%, 38 and 26 um 0.271%, 40 and 28 um 0.259%. The NAND2 nfets are now 38 um (eight 4.75 um fingers) and the pull-up 26 um, which grow the ring cell upward into space it already had. The same drive lowers the known-load shift, which would have fallen to about 0.21 points at ss_cold, so the known load's gate pair went from 1.4 um by 0.8 um to 1.4 um by 1 um. On the extracted core the largest trim step is then 0.249% at typical, 0.267% at ss_cold, 0.270% at ss_hot, 0.227% at ff_cold and 0.206% at ff_hot, the free-running known-load shift at code 1000 is 0.232 to 0.273 points, and the rings run at 140.1 to 289.6 MHz (DUT) and 138.9 to 287.4 MHz (reference) (``trim_extracted`` of ``records/core_records.toml``, the ``ring`` bench of ``signoff/core.toml`` and a rings-alone deck with ``tload`` low and high, at the five corners, on the merged extraction of the drawn core). The active current at typical rose from 0.732 to 0.760 mA on the extraction (``idd`` bench), against its 0.8 mA limit.
+
 The macro's benches on the extracted core
 -----------------------------------------
 
@@ -308,6 +310,11 @@ The count and load benches were run once on the extracted core, with the enable,
      - 0.257, 0.0023 points
 
 Every row that these benches print holds on the extracted core, but the pulling figure at ff_cold (0.47 counts) comes close to its 0.5-count row, where the schematic read 0.12. The runs cost about twice the schematic's: 3081 s for the count bench and 3896 s for the load bench over the five corners, against 1414 s and 1501 s in the CI run of commit 2e16227, with ten runs sharing the 8 cores. Moving every bench of the macro onto the extracted core would therefore take CI past its 3 CPU-hours unless the coupled runs are made cheaper.
+
+Extraction written finger by finger
+-----------------------------------
+
+Magic writes every finger of a multi-finger transistor and every MIM unit as its own device, so the extracted core held 432 devices where its schematic holds 171 instances (the NAND2 release stage alone is 24 fingers a ring, each bank 15 unit trios). ngspice evaluates each of them at every Newton iteration, which is most of the extra cost above. ``layout/merge_parallel.py`` now writes Magic's netlist again with the devices that share model, size and nets as one instance with ``m`` and ``mult`` (the kit's mismatch of that many devices, as the schematic writes it), their junction areas and perimeters averaged, and every wiring capacitor kept. ``make extract`` runs Magic's extraction through ``signoff extract`` on ``layout/extract.toml`` and then the merge, and both configurations simulate the merged netlist (their ``extracted`` key), which signoff matches against the schematic again. The first version averaged the junctions of fingers whose drain and source are exchanged without swapping them, and the ring frequencies moved by 0.02%. With the swap, the ring bench at typical gives 210.032 and 208.077 MHz on both netlists, and takes 12.1 s of CPU instead of 20.1 s (runs side by side on this machine, commit 3afaaa1 with the merge). The count bench at ff_cold then took 404 s on the merged extraction against 388 s on the schematic in the CI run of commit 2e16227.
 
 Runs outside CI
 ---------------

@@ -9,14 +9,14 @@ namespace eval known_load_layout {
         set nmos sky130_fd_pr__nfet_01v8
         set pmos sky130_fd_pr__pfet_01v8
         set bar 0.22
-        set load_bar 0.545
+        set load_bar 0.645
 
         # columns: switch drive inverter, switch pair, discharge, gate load
         set x0 0.6
         set x1 [expr {$x0 + $pitch}]
         set x2 [expr {$x1 + $pitch}]
-        set x3 [expr {$x2 + 1.4}]
-        set width [expr {$x3 + 0.9}]
+        set x3 [expr {$x2 + 1.5}]
+        set width [expr {$x3 + 1.0}]
 
         # rows and tracks
         set ntop 2.3
@@ -31,10 +31,10 @@ namespace eval known_load_layout {
         nfet xon $nmos 0.42 0.15 $x0 $ntop
         nfet xsn $nmos 1 0.15 $x1 $ntop
         nfet xsd $nmos 0.42 0.15 $x2 $ntop
-        nfet xloadn $nmos 1.4 0.8 $x3 $ntop
+        nfet xloadn $nmos 1.4 1.0 $x3 $ntop
         pfet xop $pmos 0.84 0.15 $x0 $pbottom
         pfet xsp $pmos 1.5 0.15 $x1 $pbottom
-        pfet xloadp $pmos 1.4 0.8 $x3 $pbottom
+        pfet xloadp $pmos 1.4 1.0 $x3 $pbottom
 
         # supply straps and taps
         supply_frame $width $pbottom $strap_top
@@ -56,7 +56,7 @@ namespace eval known_load_layout {
         vertical metal1 [expr {$x1 + $bar}] [expr {$high - 0.16}] $ppad
         gate_contact $x2 0.15 $bar $npad
         vertical metal1 [expr {$x2 + $bar}] $npad [expr {$high + 0.16}]
-        gate_pair $x3 0.8 -$load_bar $npad $ppad
+        gate_pair $x3 1.0 -$load_bar $npad $ppad
 
         # on
         horizontal metal2 $low [expr {$x0 - $bar - 0.16}] [expr {$x1 + $bar + 0.16}]

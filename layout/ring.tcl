@@ -58,11 +58,13 @@ namespace eval ring_layout {
         set strap_low [expr {$top - $strap}]
         set light_n_top 4.05
         set light_p_bottom 4.70
+        set nand_n 4.75
+        set nand_p 3.25
         set wide_n_bottom 1.55
-        set wide_n_top 5.55
-        set wide_p_bottom 6.685
+        set wide_n_top [expr {$wide_n_bottom + $nand_n}]
+        set wide_p_bottom [expr {$wide_n_top + 1.135}]
         set well_low [expr {$light_p_bottom - 0.18}]
-        set well_high 6.0
+        set well_high [expr {$wide_n_top + 0.45}]
         set gate_y [expr {$light_n_top + 0.275}]
         set wide_gate_y [expr {$wide_n_top + 0.275}]
 
@@ -94,10 +96,11 @@ namespace eval ring_layout {
         # nand2
         # 0.15 um fingers take their gate contacts at top and bottom in turn, so each
         # device gets a local interconnect bar along both pad rows, tied at the side
-        device $nmos xna2 $foot_x [expr {$wide_n_bottom + 2.0}] w 4 l 0.15 nf 8 viagate 0
-        device $nmos xna1 $head_x [expr {$wide_n_bottom + 2.0}] w 4 l 0.15 nf 8 viagate 0
-        device $pmos xpa2 $foot_x [expr {$wide_p_bottom + 1.375}] \
-            w 2.75 l 0.15 nf 8 viagate 0
+        set nand_n_y [expr {$wide_n_bottom + $nand_n / 2.0}]
+        device $nmos xna2 $foot_x $nand_n_y w $nand_n l 0.15 nf 8 viagate 0
+        device $nmos xna1 $head_x $nand_n_y w $nand_n l 0.15 nf 8 viagate 0
+        device $pmos xpa2 $foot_x [expr {$wide_p_bottom + $nand_p / 2.0}] \
+            w $nand_p l 0.15 nf 8 viagate 0
         device $pmos xpa1 $keeper_x [expr {$wide_p_bottom + 0.82}] \
             w 2 l 0.15 nf 1 topc 0 botc 1 viagate 0
 
@@ -126,7 +129,7 @@ namespace eval ring_layout {
             [expr {$top - 0.5}]
 
         # supply columns
-        foreach x [list $release_x $buffer_x] bottom [list [expr {$light_n_top - 1.0}] $wide_n_bottom] {
+        foreach x [list $release_x $buffer_x] bottom [list [expr {$light_n_top - 1.0}] [expr {$wide_n_top - 4.0}]] {
             rect metal1 [expr {$x - 0.335}] [expr {$strap - 0.1}] [expr {$x - 0.105}] [expr {$bottom + 0.05}]
         }
         rect metal1 [expr {$release_x - 0.335}] [expr {$light_p_bottom + 1.95}] \
@@ -138,7 +141,7 @@ namespace eval ring_layout {
         for {set i 0} {$i <= 8} {incr i 2} {
             set x [column $foot_x $i]
             rect metal1 [expr {$x - 0.115}] [expr {$strap - 0.1}] [expr {$x + 0.115}] [expr {$wide_n_bottom + 0.05}]
-            rect metal1 [expr {$x - 0.115}] [expr {$wide_p_bottom + 2.7}] [expr {$x + 0.115}] [expr {$strap_low + 0.1}]
+            rect metal1 [expr {$x - 0.115}] [expr {$wide_p_bottom + $nand_p - 0.05}] [expr {$x + 0.115}] [expr {$strap_low + 0.1}]
         }
         rect metal1 [expr {$keeper_x - 0.335}] [expr {$wide_p_bottom + 1.95}] \
             [expr {$keeper_x - 0.105}] [expr {$strap_low + 0.1}]
@@ -158,7 +161,7 @@ namespace eval ring_layout {
 
         # release_n
         rect metal1 [expr {$release_x + 0.285}] [expr {$light_n_top - 0.2}] \
-            [expr {$release_x + 0.515}] [expr {$light_p_bottom + 0.2}]
+            [expr {$release_x + 0.515}] [expr {$wide_gate_y + 0.115}]
         rect metal1 [expr {$release_x + 0.105}] [expr {$wide_gate_y - 0.115}] \
             [expr {$buffer_x + 0.145}] [expr {$wide_gate_y + 0.115}]
         mcon $buffer_x $wide_gate_y
@@ -191,13 +194,14 @@ namespace eval ring_layout {
 
         # s10 spine
         set return_y 11.06
+        set spine_top [expr {max($return_y, $wide_p_bottom + $nand_p + 0.32) + 0.16}]
         rect metal1 [expr {$s10_x - 0.16}] [expr {$wide_n_bottom - 0.39}] \
-            [expr {$s10_x + 0.16}] [expr {$return_y + 0.16}]
+            [expr {$s10_x + 0.16}] $spine_top
         foreach {y right} [list \
                 [expr {$wide_n_bottom - 0.275}] [expr {$foot_x + 1.365}] \
                 [expr {$wide_n_top + 0.275}] [expr {$foot_x + 1.845}] \
                 [expr {$wide_p_bottom - 0.32}] [expr {$foot_x + 1.365}] \
-                [expr {$wide_p_bottom + 2.75 + 0.32}] [expr {$foot_x + 1.845}]] {
+                [expr {$wide_p_bottom + $nand_p + 0.32}] [expr {$foot_x + 1.845}]] {
             rect locali [expr {$s10_x - 0.085}] [expr {$y - 0.085}] $right [expr {$y + 0.085}]
             mcon $s10_x $y
         }
