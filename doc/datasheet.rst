@@ -92,6 +92,33 @@ Pins
      - output
      - buffered reference ring, for a host that captures ``count``, low outside measure mode
 
+Timing of count and valid
+-------------------------
+
+``count`` and ``valid`` are registers of the counter, clocked by the rising edge of ``ref_clk``, and change together shortly after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Timing
+   * - taken rising edge of ``q`` to the ``ref_clk`` edge that raises ``valid``
+     - 3 ``ref_clk`` periods
+   * - ``valid`` high
+     - exactly 1 ``ref_clk`` period
+   * - ``count`` after ``valid`` falls
+     - held until the next ``valid``, through stress
+   * - ``count`` and ``valid`` when ``en`` falls
+     - cleared at once, asynchronously
+   * - ``valid`` when ``stress`` rises
+     - low at once, asynchronously
+   * - first ``valid`` after the reference ring's release (power-down or stress)
+     - at most two beats and a hold-off of 16 periods
+   * - ``ref_clk`` period
+     - 3.5 to 7.2 ns over the corners (reference ring at 138.9 to 287.4 MHz)
+
+A host in the ``ref_clk`` domain takes ``count`` at the rising edge of ``ref_clk`` at which it sees ``valid`` high. A host on another clock synchronises ``valid`` and reads ``count`` after it, because two reports are at least 32 ``ref_clk`` periods apart (the shortest beat that the hold-off passes).
+
 Reading the count
 -----------------
 
@@ -123,7 +150,7 @@ The host sets each code in turn with ``tload`` low and then high, and accepts a 
 Self-test
 ---------
 
-``tload`` switches a gate load of an nfet and a pfet (1.4 um by 0.8 um each) onto the DUT ring's heavy node, which lowers its offset by 0.2 to 0.3 points at every corner. Two valid counts are averaged with ``tload`` low and two with ``tload`` high, and the difference of the two offsets is compared with the free-running shift.
+``tload`` switches a gate load of an nfet and a pfet (1.4 um by 1 um each) onto the DUT ring's heavy node, which lowers its offset by 0.2 to 0.3 points at every corner. Two valid counts are averaged with ``tload`` low and two with ``tload`` high, and the difference of the two offsets is compared with the free-running shift.
 
 Characteristics
 ---------------

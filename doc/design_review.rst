@@ -46,12 +46,12 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A zero offset gives no beat edge and so no count, and a negative offset reads as a positive one.
      - high
      - With no taken edge for 255 periods the count saturates at 255 and is reported, again every 255 periods. The datasheet states the unambiguous range.
-     - Directed counter tests with constant ``q``. Count bench at DUT codes 1100 and 1110 at typical is a recorded run outside CI. Model streams at +0.5% and -0.5% come with the model.
+     - Directed counter tests with constant ``q``. Count bench at DUT codes 1100 and 1110 at typical is a recorded run outside CI. The ``logic`` bench drives the counter with model streams from +-0.39% to +-6%, saturation included. Exists.
    * - R8
      - A slave latch on the master's phase moves no row, and a hold-off of 15 changes no count unless an edge falls exactly 16 periods after the last one.
      - high
      - The sampler fault takes its clock from the DUT tap. The counter tests place rising edges 15, 16 and 17 periods after the previous edge and run a 16-period beat.
-     - Directed counter tests exist. The planted faults are still to come.
+     - Directed counter tests exist. The sampler-clock fault (``fails = "spec:model_agreement"``) and the hold-off fault (``fails = "spec:logic_failures"``) run in every sign-off. Exists.
    * - R9
      - After running, ``vring`` stays charged, so a short power-down transient reads up to the whole header leakage low, and a quick wake starts on a charged rail.
      - medium
@@ -61,7 +61,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A shuffled trace is still two-level and rich in transitions, and the estimator returns wrong time constants instead of refusing it.
      - medium
      - The estimator refuses missing, empty, non-uniform, short, out-of-range, poorly separated and non-exponential traces.
-     - To come with the telegraph-trap estimator.
+     - ``rtn`` bench at every corner (garbled_rejected) and a short test for each refusal rule. Exists. A shuffled trace is refused by the rule on the shortest time constant, because its dwells stay exponential but last about one sample.
    * - R11
      - A whole-core ring period costs about 0.25 s of CPU, so three CPU minutes per corner is about three times low.
      - low
@@ -81,7 +81,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Choosing the code whose count is nearest 100 can select a DUT that is 1% slower than the reference, so drift then reads as improvement.
      - medium
      - The trim procedure accepts a code only if setting ``tload`` raises its count, then takes the accepted code nearest 100. It is stated in the datasheet.
-     - The check of this procedure on mismatch samples comes with the model.
+     - ``model`` bench at ss_cold and ss_hot: the count-only trim on 30 mismatch parts of the model (trim_procedure figures). Exists.
    * - R15
      - After a saturated report, a counter that restarts on the report takes the next edge 31 periods later as a full count of a 286-period beat.
      - high
@@ -146,3 +146,5 @@ The matched core is drawn by ``layout/core.tcl`` from the kit's device generator
      - ``avss`` frames the core and ties every block's substrate taps.
 
 The layout fault ``tests/faults/layout_via.patch`` leaves out the vias between the metal4 lane of one DUT column and its switch join, which cuts two bit 3 MIM top plates off their switch. ``signoff/core.toml`` runs it with ``fails = "lvs"`` in every sign-off run of the core.
+
+The trim-weight fault ``tests/faults/trim_weight.patch`` maps the second bit 1 column of the bank array to bit 0 in the layout script and in the trim bank's schematic alike, so LVS still matches and bit 1 weighs one unit while bit 0 weighs two. ``signoff/kinbeat.toml`` rebuilds the extraction for it (``make extract``) and expects ``spec:trim_step`` to fail. The sampler-clock fault likewise changes the core's schematic and its drawn wiring together.
