@@ -20,7 +20,7 @@ extract: layout
 flow:
 	signoff sim signoff/kinbeat.toml flow --corner tt
 
-test: all
+test: rtl
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 

@@ -1,6 +1,7 @@
 """Model bench: block runs at the corner set the model's parameters, and at typical the model's count
 is compared with the count of one whole-circuit run."""
 
+import concurrent.futures
 import os
 import sys
 
@@ -26,25 +27,26 @@ MISMATCH_SEED = 1
 WINDOW = (0.008, 0.012)
 
 
-def block_runs():
+def block_runs(all_codes=True):
     """Rings-alone periods at every code and with the known load, and the reference ring's slews."""
     light_net = "xcore." + beat.ring_net("ref", "s1")
     settings = (f".control\nset light_net = {light_net}\nset heavy_net = xcore.ref_n0\n"
-                f"set step_periods = {STEP_PERIODS}\n.endc\n")
+                f"set step_periods = {STEP_PERIODS}\nset all_codes = {int(all_codes)}\n.endc\n")
     control = settings + drive.inline(os.path.join(drive.ROOT, "benches/include/model_codes.sp"))
     log = drive.run("codes", drive.compose("kinbeat model block runs", ["benches/include/core_fixture.sp"], control))
     runs = {
         "ref_period": measure.log_value(log, "ref_period"),
-        "dut_periods": [measure.log_value(log, f"period_code_{code}") for code in range(CODES)],
-        "load_period": measure.log_value(log, f"load_period_code_{LOAD_CODE}"),
         "slew_light": measure.log_value(log, "slew_light"),
         "slew_heavy": measure.log_value(log, "slew_heavy"),
         "step": measure.log_value(log, "tran_step"),
     }
-    for name in ("ref_period", "load_period", "slew_light", "slew_heavy", "step"):
-        if not runs[name] > 0:
-            raise measure.MeasurementError(f"block runs give {name} = {runs[name]}")
-    if not all(period > 0 for period in runs["dut_periods"]):
+    if all_codes:
+        runs["dut_periods"] = [measure.log_value(log, f"period_code_{code}") for code in range(CODES)]
+        runs["load_period"] = measure.log_value(log, f"load_period_code_{LOAD_CODE}")
+    for name, value in runs.items():
+        if name != "dut_periods" and not value > 0:
+            raise measure.MeasurementError(f"block runs give {name} = {value}")
+    if not all(period > 0 for period in runs.get("dut_periods", [])):
         raise measure.MeasurementError("a DUT period of the block runs is not positive")
     return runs
 
@@ -100,11 +102,47 @@ def main():
     temperature = float(measure.environment("SIGNOFF_TEMP"))
     process = measure.environment("SIGNOFF_PROCESS")
 
-    # the agreement row binds at typical and the trim procedure at the slow corners, and the trim
-    # bench already gives every code's offset at the fast ones, so the block runs are not repeated there
-    if process == "ff":
-        return [("block_runs", 0)]
+    # the agreement row binds at typical and the trim procedure's rows at the slow corners
+    if process == "tt":
+        return agreement(supply, temperature)
+    return trim_figures(temperature)
 
+
+def agreement(supply, temperature):
+    """Model count at the code nearest 1% against the whole circuit's first valid count.
+
+    The model takes its offset from the rings-alone runs of the search that sets the whole circuit's
+    code, and its slews from one more run of the reference alone, which runs beside the coupled run.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        blocks = pool.submit(block_runs, False)
+        whole = pool.submit(whole_circuit, supply)
+        runs = blocks.result()
+        coupled = whole.result()
+    x = coupled["offset"]
+    if x == 0:
+        raise measure.MeasurementError(f"code {coupled['code']} sits at no offset")
+    jitter, figures = jitter_figures(runs, x, temperature)
+    try:
+        model_count = kinbeat.first_count(x, jitter=jitter)
+    except ValueError as error:
+        raise measure.MeasurementError(f"model: {error}")
+    return [
+        ("ref_period_ns", runs["ref_period"] * 1e9),
+        ("step_ps", runs["step"] * 1e12),
+        ("code", coupled["code"]),
+        ("model_offset_pct", x * 100),
+        ("model_beat_ratio", kinbeat.beat_ratio(x)),
+        ("model_count", model_count),
+    ] + figures + [
+        ("coupled_runs", 1),
+        ("transistor_count", coupled["count"]),
+        ("error_counts", abs(model_count - coupled["count"])),
+    ]
+
+
+def trim_figures(temperature):
+    """Trim steps, the known-load shift and the count-only trim of mismatch parts, from every code."""
     runs = block_runs()
     offsets = kinbeat.code_offsets(runs["dut_periods"], runs["ref_period"])
     loaded = kinbeat.load_offsets(runs["dut_periods"], runs["ref_period"], runs["load_period"], LOAD_CODE)
@@ -118,7 +156,7 @@ def main():
         model_count = kinbeat.first_count(x, jitter=jitter)
     except ValueError as error:
         raise measure.MeasurementError(f"model: {error}")
-    figures = [
+    return [
         ("ref_period_ns", runs["ref_period"] * 1e9),
         ("step_ps", runs["step"] * 1e12),
         ("code", code),
@@ -129,24 +167,18 @@ def main():
         ("trim_step_min_pct", min(steps) * 100),
         ("trim_step_carry_pct", steps[7] * 100),
         ("load_shift_pct", (offsets[LOAD_CODE] - loaded[LOAD_CODE]) * 100),
-    ] + [(f"offset_code_{index}_pct", value * 100) for index, value in enumerate(offsets)] + figures
+    ] + [(f"offset_code_{index}_pct", value * 100) for index, value in enumerate(offsets)] + figures + \
+        trim_procedure(offsets, loaded, jitter) + [("coupled_runs", 0)]
 
-    # count-only trim where the mismatch spread was measured
-    if process == "ss":
-        figures += trim_procedure(offsets, loaded, jitter)
 
-    # the coupled run costs as much again as the block runs, and the agreement row is judged at typical only
-    if process != "tt":
-        return figures + [("coupled_runs", 0)]
-    beat_periods = min(kinbeat.beat_ratio(x), kinbeat.SATURATED)
-    limit = 1.5 * (20e-9 + (2 * beat_periods + 40) * runs["ref_period"] + 200e-9)
-    _, found = drive.coupled("model", code, supply, 1, limit, SAVED, step=runs["step"])
-    transistor_count = found[0][1]
-    return figures + [
-        ("coupled_runs", 1),
-        ("transistor_count", transistor_count),
-        ("error_counts", abs(model_count - transistor_count)),
-    ]
+def whole_circuit(supply):
+    """First valid count of the macro with the counter's RTL, at the code nearest 1% from rings alone."""
+    code, offset, ref_period, log = drive.search(1, step_periods=STEP_PERIODS)
+    step = measure.log_value(log, "tran_step")
+    beat_periods = min(kinbeat.beat_ratio(offset / 100), kinbeat.SATURATED)
+    limit = 1.5 * (20e-9 + (2 * beat_periods + 40) * ref_period + 200e-9)
+    _, found = drive.coupled("model", code, supply, 1, limit, SAVED, step=step)
+    return {"code": code, "offset": offset / 100, "count": found[0][1]}
 
 
 if __name__ == "__main__":

@@ -11,7 +11,8 @@ EDGE = "10n"
 
 def main():
     supply = float(measure.environment("SIGNOFF_VDD"))
-    code, offset, ref_period, _ = drive.search(1)
+    # only the code and the beat length come from the search, so the joint-rail runs are left out
+    code, offset, ref_period, _ = drive.search(1, joint_rails=False)
 
     # step towards the middle of the supply range once the first count is in; the second count
     # spans the step and the third begins after it

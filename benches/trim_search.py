@@ -5,7 +5,8 @@ import measure
 
 
 def main():
-    code, offset, _, log = drive.search(1)
+    # the joint rail moves an offset by about 0.01 points, which counts need and the trim window does not
+    code, offset, _, log = drive.search(1, joint_rails=False)
     return [
         ("code", code),
         ("offset_pct", offset),

@@ -179,7 +179,7 @@ Count read high against rings alone on their own rails
 
 At commit 8a8005b the first valid count at ss_cold read 110, and 111 after 1 us of stress, against a free-running beat ratio of 109.20, and every other corner run read about one count high as well. The count agreed with the analog ``ref_clk`` edges, so the beat itself was long. With the same circuits, the rings-alone runs of the count bench put the DUT rail at 1.59958 V and the reference rail at 1.59953 V, each ring drawing only its own current through the joined headers, while in the coupled run both rails sat at 1.59923 V (ss_cold, code 1000, schematic). The reference side draws more because it carries the clock buffer and the sampler, so the two rings alone saw rails 0.05 mV apart, about 0.01 points of offset at 0.22 points per mV.
 
-Each ring alone is now run once more at the chosen code with ``avdd`` lowered by the drop that the other ring makes on its rail, which is that rail in the other ring's own run less its level with both rings stopped. The network from ``avdd`` to the rails is linear at these currents, so this puts each rail where the coupled run has it (1.59923 and 1.59922 V at ss_cold, against 1.599237 and 1.599225 V in a coupled run of the same circuits). The free-running offset at ss_cold became 0.9045% (110.56 counts), and the two count errors 0.56 and 0.44 counts. Every bench that compares counts with free-running offsets (count, load, beat, supply) and the trim search take these joint-rail runs. The trim bench's steps and the ring bench's frequencies still come from each ring on its own rail, since a step compares two codes of the same ring.
+Each ring alone is now run once more at the chosen code with ``avdd`` lowered by the drop that the other ring makes on its rail, which is that rail in the other ring's own run less its level with both rings stopped. The network from ``avdd`` to the rails is linear at these currents, so this puts each rail where the coupled run has it (1.59923 and 1.59922 V at ss_cold, against 1.599237 and 1.599225 V in a coupled run of the same circuits). The free-running offset at ss_cold became 0.9045% (110.56 counts), and the two count errors 0.56 and 0.44 counts. Every bench that compares counts with free-running offsets (count, load, beat and the model's agreement) takes these joint-rail runs. The trim search and the supply bench leave them out, because the trim window and the supply step's move need no offset finer than about 0.01 points. The trim bench's steps and the ring bench's frequencies still come from each ring on its own rail, since a step compares two codes of the same ring.
 
 Rings pulled through the joined rail
 ------------------------------------
@@ -315,6 +315,21 @@ Extraction written finger by finger
 -----------------------------------
 
 Magic writes every finger of a multi-finger transistor and every MIM unit as its own device, so the extracted core held 432 devices where its schematic holds 171 instances (the NAND2 release stage alone is 24 fingers a ring, each bank 15 unit trios). ngspice evaluates each of them at every Newton iteration, which is most of the extra cost above. ``layout/merge_parallel.py`` now writes Magic's netlist again with the devices that share model, size and nets as one instance with ``m`` and ``mult`` (the kit's mismatch of that many devices, as the schematic writes it), their junction areas and perimeters averaged, and every wiring capacitor kept. ``make extract`` runs Magic's extraction through ``signoff extract`` on ``layout/extract.toml`` and then the merge, and both configurations simulate the merged netlist (their ``extracted`` key), which signoff matches against the schematic again. The first version averaged the junctions of fingers whose drain and source are exchanged without swapping them, and the ring frequencies moved by 0.02%. With the swap, the ring bench at typical gives 210.032 and 208.077 MHz on both netlists, and takes 12.1 s of CPU instead of 20.1 s (runs side by side on this machine, commit 3afaaa1 with the merge). The count bench at ff_cold then took 404 s on the merged extraction against 388 s on the schematic in the CI run of commit 2e16227.
+
+Telegraph levels split in the wrong place
+-----------------------------------------
+
+The estimator first split the count trace into its two levels with Otsu's threshold on the count histogram. With the specification's trap (capture 2.5 ms, emission 405 ms) the free level holds only about 0.6% of the samples, and Otsu's threshold fell inside the busy level, between its two quantised counts. The levels are now split with the minimum-error threshold of Kittler and Illingworth ("Minimum error thresholding", Pattern Recognition, 1986), which weighs each level by its own share and spread, and the states are then separated with hysteresis at the thirds between the two levels. The time constants came out 7 to 8% long from the mean dwell times alone, because a dwell is seen in whole 20 us samples, so they are corrected for sampling a two-state process every 20 us (short tests of the estimator).
+
+Slew of a stage from a control block
+------------------------------------
+
+``meas tran ... deriv`` failed inside an ngspice control block, so the model's block runs could not take the slew of a ring stage at its switching point that way. The deck now takes the derivative as a vector of its own (``deriv(v(node))``) and finds its value where the node crosses half the supply, on the sixth rising and falling edges.
+
+Sampler-clock fault drawn too close
+-----------------------------------
+
+The first drawing of the sampler-clock fault, which moves the sampler's clock from the reference tap buffer to the DUT one in the layout as in the schematic, broke metal2 and metal3 spacing rules. The moved run was drawn again, and the patched layout then passed DRC and LVS in the core's configuration before its extraction was simulated.
 
 Runs outside CI
 ---------------

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 import beat  # noqa: E402
+import logic  # noqa: E402
 import measure  # noqa: E402
 from model import kinbeat  # noqa: E402
 
@@ -23,25 +24,12 @@ def load_bench():
 
 
 def stream(toggles, length, level=0):
-    """q at each clk edge from release, toggled at the listed edges, as the RTL testbench drives it."""
-    toggles = set(toggles)
-    levels = []
-    for cycle in range(length):
-        if cycle in toggles:
-            level ^= 1
-        levels.append(level)
-    return levels
+    """q at each clk edge from release, toggled at the listed edges, as the logic bench drives it."""
+    return logic.levels(level, toggles, length - 1)
 
 
 def rises(edges, last_high, length):
-    toggles = []
-    for index, edge in enumerate(edges):
-        toggles.append(edge)
-        if index + 1 < len(edges):
-            toggles.append(edge + (edges[index + 1] - edge) // 2)
-        else:
-            toggles.append(edge + last_high)
-    return stream(toggles, length)
+    return logic.rises(edges, last_high, length - 1)
 
 
 # counter rules, with the RTL testbench's cases and its latency of three cycles

@@ -1,6 +1,7 @@
 * rings-alone periods for the model: the reference, the dut at every code, and the dut with its
 * known load at code 1000
 * light_net and heavy_net name a light stage and the heavy node of the reference ring
+* all_codes 0 runs the reference alone, for its period and slews
 * the reference runs once at 20 ps to find its period, and every later run takes a largest step of
 * that period over step_periods, as the coupled run does
 .control
@@ -33,6 +34,7 @@ let slew_light = (abs(light_rise) + abs(light_fall))/2
 let slew_heavy = (abs(heavy_rise) + abs(heavy_fall))/2
 print slew_light slew_heavy
 
+if $all_codes = 1
 * dut alone at every code
 alter @ven_ref[pulse] = [ 0 0 1n 100p 100p 1 2 ]
 alter @ven_dut[pulse] = [ 0 $&vsup 1n 100p 100p 1 2 ]
@@ -57,5 +59,6 @@ alter vtload dc = $&vsup
 let load_period_code_8 = free_period
 print load_period_code_8
 alter vtload dc = 0
+end
 echo "tran_step = $tran_step"
 .endc
