@@ -6,7 +6,7 @@ Kinbeat measures the frequency of a DUT ring oscillator against an identical ref
 Operation
 ---------
 
-Each ring sits on its own rail (``vdut``, ``vref``), fed from ``avdd`` by a header of hvt PMOS switches, 1000 um a rail, with a 114 pF decap and an NMOS discharge switch that holds the rail at ``avss`` whenever the header is off. A rail join of 4000 um of hvt PMOS ties the two rails together in measure mode, so both rings run from one supply with 225 pF of decap, and opens in stress and power-down. The sampler, the clock buffer and the reference tap buffer are on ``vref``.
+Each ring sits on its own rail (``vdut``, ``vref``), fed from ``avdd`` by a header of hvt PMOS switches, 2000 um a rail, with a 114 pF decap and an NMOS discharge switch that holds the rail at ``avss`` whenever the header is off. A rail join of 4000 um of hvt PMOS ties the two rails together in measure mode, so both rings run from one supply with 225 pF of decap, and opens in stress and power-down. The sampler, the clock buffer and the reference tap buffer are on ``vref``.
 
 .. list-table::
    :header-rows: 1
@@ -152,10 +152,28 @@ Self-test
 
 ``tload`` switches a gate load of an nfet and a pfet (1.4 um by 1 um each) onto the DUT ring's heavy node, which lowers its offset by 0.2 to 0.3 points at every corner. Two valid counts are averaged with ``tload`` low and two with ``tload`` high, and the difference of the two offsets is compared with the free-running shift.
 
+Model
+-----
+
+``model/kinbeat.py`` predicts the count from rings-alone periods. The offset is x = f_dut / f_ref - 1 and a beat lasts 1 / abs(x) reference periods. The model samples the DUT ring's phase at every reference edge to form ``q`` and applies the counter's rules to it: a rising edge is taken 16 or more periods after the previous edge of ``q``, a count is the number of periods between two taken edges, it is reported three periods after the edge that ends it, the first interval after a release is discarded, and 255 is reported after 255 periods with no taken edge. The sign of x is carried apart, because the count has none.
+
+Jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. ``.noise`` of one light stage and of the release stage, each biased at its switching point, gives the noise voltage on the stage's node from the beat frequency up to 10 GHz, flicker noise included. Divided by the stage's slew at its switching point, it gives each crossing's timing error, and ten light crossings and one heavy crossing twice a period give the ring's period jitter. The pair of rings accumulates it over a beat, which spreads a beat edge by x^-1.5 times the jitter per period. The beat bench injects seeded current sources sized from the same estimate into every stage of both rings, and refuses a density that is missing or more than 3 times off 4kT gm of the stage.
+
+The ``model`` bench takes the model's parameters from block runs at the corner. At typical it predicts the first valid count at the code nearest 1% and compares it with one whole-circuit run of the macro and the counter's RTL. At ss_cold and ss_hot it runs every code and the known load, and applies the count-only trim procedure to 30 mismatch parts whose offsets are spread by 0.37% sigma (the larger of two trim-search runs on the extracted core).
+
+A telegraph trap is a two-state Markov process with exponential capture and emission times that slows the DUT ring by a fixed fraction while the trap is occupied (``model/telegraph.py``).
+
+Telegraph-trap estimator
+------------------------
+
+``model/rtn.py`` recovers one trap from a trace of counts sampled every 20 us, given as a file of ``time_us,count`` lines. It splits the counts into two levels with a minimum-error threshold, separates the trace into the two states with hysteresis at the thirds between the levels, and takes each time constant as the mean dwell time, corrected for the 20 us sampling. The amplitude is the relative DUT frequency shift between the two levels, from the mean count of each, and the captured level is the higher count, because a trap that slows the DUT ring lowers its offset.
+
+A trace is refused, with the rule that it breaks, when the file is missing or empty, a line is not a time and a count, the time column is not uniform at 20 us (a trace reversed in time or resampled), the trace is much shorter than asked, a count is not an integer from 17 to 255, the levels lie closer than 4 times their spread (a constant trace), a time constant is under 10 samples (a shuffled trace), or the dwell times are not exponential.
+
 Characteristics
 ---------------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 2e16227. The analog figures are from the schematic with junction areas and estimated wire loads, with the counter's RTL co-simulated, and the counter's slack is from its routed netlist. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode. The matched core is drawn, but the macro's figures are from its schematic, so the rows that the specification binds on extracted transistors are met on the schematic with extraction pending (see Layout).
+The figures are from one run of ``.ci/run`` on a clean clone of commit 4794d2c. The analog figures are from the extracted layout of the matched core, with the enable, headers, rail join, clock buffer and output clamps as schematics with junction areas and estimated wire loads, and with the counter's RTL co-simulated. The counter's slack is from its routed netlist. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
 
 .. list-table::
    :header-rows: 1
@@ -165,110 +183,145 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 2e16227. 
      - Range over the five corners
      - Limit
    * - Ring frequency, DUT at code 1000
-     - 240.3 MHz
-     - 162.4 to 335.7 MHz
+     - 207.3 MHz
+     - 140.1 to 289.6 MHz
      - 100 to 400 MHz
    * - Trim step between adjacent codes
-     - 0.20 to 0.25%
-     - 0.17 to 0.28%
+     - 0.19 to 0.25%
+     - 0.17 to 0.27%
      - at most 0.3%
    * - Code nearest 1% (no mismatch)
-     - 0111, 1.06%
+     - 0111, 1.05%
      - 0110 to 1000
      - 
    * - Offset after trim, 30 mismatch samples at ss_cold and ss_hot
      - 
-     - 0.875 to 1.102%
+     - 0.884 to 1.113%
      - 0.8 to 1.2%
    * - Sigma of the offset at code 1000, 30 mismatch samples
      - 
-     - 0.19% (ss_hot) to 0.295% (ss_cold)
+     - 0.227% (ss_hot) to 0.340% (ss_cold)
      - at most 0.35%
    * - Known-load shift
-     - 0.264 points
-     - 0.234 to 0.273 points
+     - 0.261 points
+     - 0.231 to 0.273 points
      - 0.2 to 0.3 points
    * - Known-load measured less free-running shift
-     - 0.0040 points
-     - at most 0.0042 points
+     - 0.0007 points
+     - at most 0.0059 points
      - at most 0.03 points
    * - First valid count less free-running beat ratio
-     - 0.65 counts
-     - 0.32 to 0.65 counts
+     - 0.50 counts
+     - 0.02 to 0.57 counts
      - at most 2 counts
    * - Count time at the code nearest 1%
-     - 0.41 us
-     - 0.33 to 0.71 us
+     - 0.48 us
+     - 0.37 to 0.84 us
      - at most 1 us (slow corners)
    * - Power-down release to first valid count
-     - 0.72 us
-     - 0.57 to 1.17 us
+     - 0.89 us
+     - 0.69 to 1.60 us
      - at most 2.5 us
    * - Stress falling to first valid count
-     - 0.57 us
-     - 0.57 to 1.36 us
+     - 0.78 us
+     - 0.67 to 1.28 us
      - at most 2.5 us
    * - First valid count after stress less free-running beat ratio
-     - 0.35 counts
-     - 0.35 to 0.68 counts
+     - 0.50 counts
+     - 0.02 to 0.57 counts
      - at most 2 counts
    * - Count from the coupled run's mean tap periods less the count from the free-running offset
-     - 0.07 counts
-     - 0.03 to 0.16 counts
+     - 0.06 counts
+     - 0.02 to 0.12 counts
      - at most 0.5 counts
    * - Counter setup and hold slack at 2.5 ns, ss_100C_1v60 and ff_n40C_1v95, 5% derate
      - 
      - 0.383 ns (setup, slow), 0.185 ns (hold, fast), routed
      - at least 0 ns
    * - Reference rail, last half of 1 us of stress
-     - 0.028 mV
+     - 0.032 mV
      - at most 0.12 mV
      - at most 50 mV
    * - Peak avdd current at wake
-     - 20.8 mA
-     - 11.0 to 20.8 mA
+     - 20.7 mA
+     - 10.9 to 20.7 mA
      - at most 40 mA
    * - Release after the rail reached 95% of avdd
      - 20.6 ns
-     - 13.2 to 42.7 ns
+     - 13.2 to 39.6 ns
      - at least 5 ns
    * - Mean vdut less vref in measure mode
-     - 0.015 mV
-     - 0.012 to 0.022 mV
+     - 0.017 mV
+     - 0.014 to 0.024 mV
      - at most 0.03 mV
    * - Analog supply current, measure mode
-     - 0.724 mA
-     - 0.45 to 1.08 mA
+     - 0.760 mA
+     - 0.46 to 1.15 mA
      - at most 0.8 mA at typical
    * - Analog supply current, stress mode
-     - 0.358 mA
-     - 0.22 to 0.53 mA
+     - 0.373 mA
+     - 0.23 to 0.56 mA
      - 
    * - Analog supply current, power-down
      - 1.4 nA
      - at most 314 nA (ff, 1.95 V, 125 C)
      - at most 500 nA
    * - Offset moved by a 100 mV supply step
-     - 0.011 points
-     - 0 to 0.025 points
+     - 0.022 points
+     - 0 to 0.037 points
      - 0.02 points (stretch, not met)
 
-Four consecutive counts at typical with ring jitter injected read 94, 94, 94 and 94 against a free-running beat ratio of 94.59, a worst error of 0.59 counts against the limit of 2. The jitter is an estimate, because ngspice devices are silent in transient: seeded current sources sized from a ``.noise`` run of single ring stages stand in for it.
+Four consecutive counts at typical with ring jitter injected read 96, 95, 96 and 95 against a free-running beat ratio of 95.72, a worst error of 0.72 counts against the limit of 2. The injected densities are 1.49 (light stage) and 1.45 (release stage) times 4kT gm of the stage.
 
-The plots are made by ``doc/plots.py`` from the same run. The first shows the free-running offset of every DUT code at the five corners, and the second the wake at typical with its first valid count, 1 us of stress and the first valid count after it.
+The model figures of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Model count at the code nearest 1%, against the whole circuit (tt)
+     - 96 against 95, 1 count apart
+     - at most 2 counts
+   * - Period jitter of one ring, estimated from ``.noise``
+     - 258 fs (tt), 256 fs (ss_cold), 523 fs (ss_hot)
+     - 
+   * - Spread of a beat edge from the pair's jitter
+     - 0.07 periods (tt), 0.05 (ss_cold), 0.12 (ss_hot)
+     - 
+   * - Count-only trim, 30 mismatch parts at ss_cold and ss_hot
+     - all 30 between 0.896 and 1.123%, none with a DUT slower than the reference
+     - every part between 0.8 and 1.2%
+   * - Telegraph trap of 0.05% (capture 2.5 ms, emission 405 ms), 60 s of counts every 20 us
+     - amplitude within 0.006%, capture time within 21.4%, emission time within 9.1%, at every corner
+     - 10%, 25% and 25%
+   * - Garbled traces (shuffled, reversed, 200 us sampling, 1 s long, a NaN, constant, missing, empty)
+     - every one refused
+     - every one refused
+
+The counter's self-checking testbench compared 349 reports from 21 directed cases and 17 model streams (offsets from 0.39 to 6% of either sign, with and without jitter) with no failure, and the reset test found no unknown output bit in 10809 checks after a release from unknown power-up state.
+
+The plots are made by ``doc/plots.py`` from the same run. The first shows the free-running offset of every DUT code at the five corners, the second the wake at typical with its first valid count, 1 us of stress and the first valid count after it, and the third the rtn bench's trace at typical around a free dwell of the trap, with the two levels that the estimator found.
 
 .. image:: trim_offset.png
 
 .. image:: wake_count.png
 
+.. image:: telegraph_trace.png
+
 Layout
 ------
 
-The matched core (both rings, both trim banks in one common-centroid array of MIM units, both known loads, both tap buffers and the sampler) measures 79.85 um by 82.05 um (6552 um2). It passes the kit's DRC decks and matches its schematic in LVS. On its capacitance-only extraction the rings run at 141.9 to 293.0 MHz (DUT) and 140.5 to 290.4 MHz (reference) over the five corners, and the largest trim step is 0.301% at ss_cold and 0.304% at ss_hot, over the 0.3% limit, because the wiring of the bank raises each unit's switched capacitance from 9.25 fF to about 12.7 fF. These figures are from the extracted layout, with the enable, headers and join as schematics: the frequencies from the ring bench of the core's own configuration in the same CI run, the trim steps from the ``trim_extracted`` run outside CI (``make records``).
+The matched core (both rings, both trim banks in one common-centroid array of MIM units, both known loads, both tap buffers and the sampler) measures 79.85 um by 82.05 um (6552 um2). It passes the kit's DRC decks and matches its schematic in LVS. Magic's capacitance-only extraction writes each finger and MIM unit apart, and the simulated netlist merges the parallel ones into single instances with ``m`` and keeps every wiring capacitor. Each bank unit switches about 12.7 fF with its wiring, against 9.25 fF of MIM.
 
 .. image:: core_layout.png
 
 Limitations
 -----------
 
-The count does not carry the sign of the offset, so a DUT that ages past the reference reads as a smaller positive offset. The reference ring ages during the measure windows, so they must stay short against the stress time. The headers' leakage dominates the power-down current at the hot fast corner. The telegraph-trap estimator and the Python model are not built yet, and the macro is not yet characterised on the extracted core.
+The count does not carry the sign of the offset, so a DUT that ages past the reference reads as a smaller positive offset. The reference ring ages during the measure windows, so they must stay short against the stress time. The headers' leakage dominates the power-down current at the hot fast corner, and a 100 mV supply step moves the offset by up to 0.037 points at ss_cold, over the 0.02-point stretch goal.
+
+Only the matched core is drawn. The enable, headers, rail join, clock buffer and output clamps are simulated as schematics with estimated wire loads, and the core's own sign-off holds its ring rows open for that reason, although the rings meet them on the extraction.
+
+The jitter and the injected ring noise are estimates from ``.noise`` of single stages at their switching points. The release stage of that estimate carries only its own gate and drain capacitance, not the bank and load on its node. The model's mismatch parts move every code's offset by the same amount, and the rtn bench's trace starts from a 1% offset with no ring jitter at every corner, where the corner sets only the seed. A reversed trace is refused only because its time column runs backwards, since a telegraph trace read backwards is as likely as the trace itself.

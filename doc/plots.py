@@ -62,7 +62,7 @@ def wake(run):
     axes[3].plot(time, data["valid"] * 20, linewidth=0.6)
     axes[3].set_ylabel("count, valid")
     axes[3].set_xlabel("time (us)")
-    axes[0].set_title("Wake, count, 1 us of stress and count at typical (extracted core)")
+    axes[0].set_title("Wake, stress and counts at typical (extracted core)")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "wake_count.png"), metadata=METADATA)
 

@@ -29,44 +29,51 @@ Between measurements the host keeps the macro in stress mode. The DUT ring then 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2e16227, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. Every analog figure is from the schematic with junction areas and estimated wire loads, with the counter's own RTL co-simulated through d_cosim. The matched core is drawn and passes DRC and LVS in its own configuration, but on its extraction the largest trim step misses the 0.3% limit at the slow corners, so the macro's benches still simulate the schematic core and the rows that the specification binds on extracted transistors are met on the schematic, extraction pending. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
+The figures below come from one run of `.ci/run` on a clean clone of commit 4794d2c, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. The macro's configuration (`signoff/kinbeat.toml`) ends in `SIGNOFF PASS`. Every analog figure is from the extracted layout of the matched core (capacitance-only, Magic's extraction with its parallel fingers merged), with the enable, headers, rail join, clock buffer and output clamps as schematics with junction areas and estimated wire loads, and the counter's own RTL co-simulated through d_cosim. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow, the model figures from `model/kinbeat.py`, and the logic figures from Icarus. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
 
-| row | limit | worst | at | status |
+| row | limit | worst | at | netlist |
 |---|---|---|---|---|
-| DUT ring frequency | 100 to 400 MHz | 162.4 to 335.7 MHz | ss_hot, ff_cold | met on the schematic, extraction pending |
-| reference ring frequency | 100 to 400 MHz | 160.9 to 333.2 MHz | ss_hot, ff_cold | met on the schematic, extraction pending |
-| largest trim step | at most 0.3% | 0.275% | ss_cold | met |
-| offset after trim, 30 mismatch samples | 0.8 to 1.2% | 0.875 to 1.102% | ss_cold | met |
-| known-load shift | 0.2 to 0.3 points | 0.234 to 0.273 | ss_cold, ff_hot | met on the schematic, extraction pending |
-| known-load accuracy | at most 0.03 points | 0.0042 | ss_hot | met on the schematic, extraction pending |
-| count time at 1% | at most 1 us | 0.705 us | ss_hot | met on the schematic, extraction pending |
-| first valid count less the free-running beat ratio | at most 2 counts | 0.65 (94 against 94.65) | tt | met |
-| four counts at typical with injected jitter | at most 2 counts | 0.59 (counts 94, 94, 94, 94 against 94.59) | tt | met |
-| power-down release to first valid count | at most 2.5 us | 1.17 us | ss_hot | met |
-| power-down current | at most 500 nA | 314 nA | ff_hot | met |
-| active current at typical | at most 0.8 mA | 0.724 mA | tt | met |
-| offset moved by a 100 mV supply step (stretch) | at most 0.02 points | 0.025 | ss_cold | not met, gates nothing |
-| counter setup slack, ss_100C_1v60 and ff_n40C_1v95, 2.5 ns, 5% derate | at least 0 ns | 0.383 ns | slow | met on the routed counter |
-| counter hold slack, same corners | at least 0 ns | 0.185 ns | fast | met on the routed counter |
-| route violations of the counter | none | 0 | | met |
-| model agreement, telegraph-trap recovery, logic bench, reset test | | | | not built, in `signoff/pending` |
+| DUT ring frequency | 100 to 400 MHz | 140.1 to 289.6 MHz | ss_hot, ff_cold | extracted core |
+| reference ring frequency | 100 to 400 MHz | 138.9 to 287.3 MHz | ss_hot, ff_cold | extracted core |
+| largest trim step | at most 0.3% | 0.270% | ss_hot | extracted core |
+| offset after trim, 30 mismatch samples | 0.8 to 1.2% | 0.884 to 1.113% | ss_cold, ss_hot | extracted core |
+| known-load shift | 0.2 to 0.3 points | 0.231 to 0.273 | ss_cold, ff_cold | extracted core |
+| known-load accuracy | at most 0.03 points | 0.0059 | ff_cold | extracted core |
+| count time at 1% | at most 1 us | 0.839 us | ss_hot | extracted core |
+| first valid count less the free-running beat ratio | at most 2 counts | 0.57 (91 against 91.57) | ss_cold | extracted core |
+| four counts at typical with injected jitter | at most 2 counts | 0.72 (counts 96, 95, 96, 95 against 95.72) | tt | extracted core |
+| power-down release to first valid count | at most 2.5 us | 1.60 us | ss_hot | extracted core |
+| power-down current | at most 500 nA | 314 nA | ff_hot | extracted core |
+| active current at typical | at most 0.8 mA | 0.760 mA | tt | extracted core |
+| offset moved by a 100 mV supply step (stretch) | at most 0.02 points | 0.037 | ss_cold | extracted core, not met, gates nothing |
+| model count less transistor count at 1% | at most 2 counts | 1 (96 against 95) | tt | model and extracted core |
+| telegraph trap amplitude recovered | within 10% | 0.006% | ff_cold | model |
+| telegraph trap capture time recovered | within 25% | 21.4% | ss_cold | model |
+| telegraph trap emission time recovered | within 25% | 9.1% | ff_cold | model |
+| garbled traces refused | all | all 8 | every corner | model |
+| counter bench against the model | no failure | 0 of 349 reports | | RTL |
+| outputs unknown after reset | none | 0 of 10809 bit checks | | RTL |
+| counter setup slack, ss_100C_1v60 and ff_n40C_1v95, 2.5 ns, 5% derate | at least 0 ns | 0.383 ns | slow | routed counter |
+| counter hold slack, same corners | at least 0 ns | 0.185 ns | fast | routed counter |
+| route violations of the counter | none | 0 | | routed counter |
 
-Rows of the project's own, at every corner:
+Rows of the project's own, at every corner unless stated:
 
 | row | limit | worst | at |
 |---|---|---|---|
-| sigma of the free-running offset at code 1000, 30 samples | at most 0.35% | 0.295% | ss_cold |
+| sigma of the free-running offset at code 1000, 30 samples (slow corners) | at most 0.35% | 0.340% | ss_cold |
+| count-only trim on 30 mismatch parts of the model (slow corners) | all between 0.8 and 1.2%, none slower | 30 of 30, 0.896 to 1.123%, none slower | ss_hot |
 | reference rail over the last half of 1 us of stress | at most 50 mV | 0.12 mV | ff_hot |
-| stress falling to the first valid count | at most 2.5 us | 1.36 us | ss_hot |
-| first valid count after stress less the beat ratio | at most 2 counts | 0.68 (109 against 109.68) | ss_hot |
-| pulling: count from the coupled run's mean tap periods less the count from the free-running offset | at most 0.5 counts | 0.16 | ss_cold |
-| peak avdd current at wake | at most 40 mA | 20.8 mA | tt |
-| lower rail at its ring's release | at least 95% of avdd | 99.98% | ff_hot |
-| mean vdut less vref in measure mode | at most 0.03 mV | 0.022 mV | ff_cold |
+| stress falling to the first valid count | at most 2.5 us | 1.28 us | ss_hot |
+| first valid count after stress less the beat ratio | at most 2 counts | 0.57 (91 against 91.57) | ss_cold |
+| pulling: count from the coupled run's mean tap periods less the count from the free-running offset | at most 0.5 counts | 0.12 | ff_cold |
+| peak avdd current at wake | at most 40 mA | 20.7 mA | tt |
+| lower rail at its ring's release | at least 95% of avdd | 99.98% | ff_cold |
+| mean vdut less vref in measure mode | at most 0.03 mV | 0.024 mV | ff_cold |
 
-In the core's own configuration (`signoff/core.toml`, same run) the drawn core passes DRC and LVS, the layout fault is caught, and the extracted rings run at 141.9 to 293.0 MHz (DUT) and 140.5 to 290.4 MHz (reference) over the five corners. Those two rows stay open in `signoff/pending`, because the enable, headers and join that feed the core in its bench stay schematic.
+Three planted faults are caught in the same run: a trim bank whose bit 1 is drawn as one unit (trim step), the sampler's clock taken from the DUT tap (model agreement) and a hold-off of 15 periods (logic bench). In the core's own configuration (`signoff/core.toml`) the drawn core passes DRC in both decks and LVS, the layout fault (a missing via to a MIM top plate) is caught, and its rings run at the frequencies above. That configuration ends in `SIGNOFF OPEN`, because signoff holds its two ring rows open while the enable, headers and join of the ring bench have no layout. The specification draws only the matched core, so these two rows stand in `signoff/pending` with reasons that start with 'tool:'.
 
-The jitter of the beat bench is an estimate: ngspice devices are silent in transient, so seeded current sources sized from a `.noise` run of single ring stages stand in for it.
+The jitter of the beat bench is an estimate: ngspice devices are silent in transient, so seeded current sources sized from `.noise` runs of single ring stages, flicker noise included, stand in for it.
 
 ## Getting started
 
@@ -77,7 +84,7 @@ make count    # at typical, the whole circuit wakes, counts, runs 1 us of stress
 make test     # installs the test packages and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 19 minutes on 8 cores and 1.98 CPU-hours in all (of which 1.93 hours were ngspice runs), within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 24 minutes on 8 cores and 2.54 CPU-hours in all, printed by CI, within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
 
 ## Pins
 
@@ -99,9 +106,10 @@ make test     # installs the test packages and runs the project's own tests
 |---|---|
 | circuits | one SPICE subcircuit a block, `core.sp` and the macro `kinbeat.sp` |
 | rtl | the beat counter |
-| layout | the matched core in Magic Tcl from the kit's device generators (`make layout`), one script a block |
+| layout | the matched core in Magic Tcl from the kit's device generators (`make layout`), one script a block, and the merge of its extraction for simulation (`make extract`) |
 | flow | the counter's configuration and constraints for the kit's stock OpenROAD flow (`make flow`) |
-| benches | ngspice benches, the scripts that drive the whole-circuit runs and their measurements |
+| model | the Python model of the macro and the telegraph-trap estimator |
+| benches | ngspice benches, the scripts that drive the whole-circuit runs and their measurements, and the Icarus benches of the counter |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | the project's own tests, with their inputs in `tests/cases` |
 | doc | datasheet, design review and design notes |
