@@ -119,26 +119,32 @@ def agreement(supply, temperature):
         whole = pool.submit(whole_circuit, supply)
         runs = blocks.result()
         coupled = whole.result()
-    x = coupled["offset"]
-    if x == 0:
-        raise measure.MeasurementError(f"code {coupled['code']} sits at no offset")
-    jitter, figures = jitter_figures(runs, x, temperature)
-    try:
-        model_count = kinbeat.first_count(x, jitter=jitter)
-    except ValueError as error:
-        raise measure.MeasurementError(f"model: {error}")
-    return [
-        ("ref_period_ns", runs["ref_period"] * 1e9),
-        ("step_ps", runs["step"] * 1e12),
-        ("code", coupled["code"]),
-        ("model_offset_pct", x * 100),
-        ("model_beat_ratio", kinbeat.beat_ratio(x)),
-        ("model_count", model_count),
-    ] + figures + [
+    model_count, jitter, figures = prediction(runs, coupled["code"], coupled["offset"], temperature)
+    return figures + [
         ("coupled_runs", 1),
         ("transistor_count", coupled["count"]),
         ("error_counts", abs(model_count - coupled["count"])),
     ]
+
+
+def prediction(runs, code, x, temperature):
+    """The model's count at one code, its jitter, and the figures that go with them."""
+    if x == 0:
+        raise measure.MeasurementError(f"code {code} sits at no offset")
+    jitter, noise_figures = jitter_figures(runs, x, temperature)
+    try:
+        model_count = kinbeat.first_count(x, jitter=jitter)
+    except ValueError as error:
+        raise measure.MeasurementError(f"model: {error}")
+    figures = [
+        ("ref_period_ns", runs["ref_period"] * 1e9),
+        ("step_ps", runs["step"] * 1e12),
+        ("code", code),
+        ("model_offset_pct", x * 100),
+        ("model_beat_ratio", kinbeat.beat_ratio(x)),
+        ("model_count", model_count),
+    ]
+    return model_count, jitter, figures + noise_figures
 
 
 def trim_figures(temperature):
@@ -148,26 +154,13 @@ def trim_figures(temperature):
     loaded = kinbeat.load_offsets(runs["dut_periods"], runs["ref_period"], runs["load_period"], LOAD_CODE)
     steps = kinbeat.trim_steps(offsets)
     code = kinbeat.nearest_code(offsets)
-    x = offsets[code]
-    if x == 0:
-        raise measure.MeasurementError(f"code {code} nearest 1% sits at no offset")
-    jitter, figures = jitter_figures(runs, x, temperature)
-    try:
-        model_count = kinbeat.first_count(x, jitter=jitter)
-    except ValueError as error:
-        raise measure.MeasurementError(f"model: {error}")
-    return [
-        ("ref_period_ns", runs["ref_period"] * 1e9),
-        ("step_ps", runs["step"] * 1e12),
-        ("code", code),
-        ("model_offset_pct", x * 100),
-        ("model_beat_ratio", kinbeat.beat_ratio(x)),
-        ("model_count", model_count),
+    _, jitter, figures = prediction(runs, code, offsets[code], temperature)
+    return figures + [
         ("trim_step_max_pct", max(steps) * 100),
         ("trim_step_min_pct", min(steps) * 100),
         ("trim_step_carry_pct", steps[7] * 100),
         ("load_shift_pct", (offsets[LOAD_CODE] - loaded[LOAD_CODE]) * 100),
-    ] + [(f"offset_code_{index}_pct", value * 100) for index, value in enumerate(offsets)] + figures + \
+    ] + [(f"offset_code_{index}_pct", value * 100) for index, value in enumerate(offsets)] + \
         trim_procedure(offsets, loaded, jitter) + [("coupled_runs", 0)]
 
 
