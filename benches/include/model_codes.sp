@@ -2,8 +2,8 @@
 * known load at code 1000
 * light_net and heavy_net name a light stage and the heavy node of the reference ring
 * all_codes 0 runs the reference alone, for its period and slews
-* the reference runs once at 20 ps to find its period, and every later run takes a largest step of
-* that period over step_periods, as the coupled run does
+* the reference runs once at 20 ps to find its period, and again, like every later run, at a largest
+* step of that period over step_periods where that is under 20 ps, as the coupled run has it
 .control
 set numdgt = 12
 save v(dut_tap) v(ref_tap) v($light_net) v($heavy_net)
@@ -17,8 +17,8 @@ set tran_step = 20p
 let fine = free_period/$step_periods
 if fine < 20e-12
   set tran_step = "$&fine"
+  .include $ROOT/benches/include/free_period.sp
 end
-.include $ROOT/benches/include/free_period.sp
 let ref_period = free_period
 print ref_period
 
