@@ -321,6 +321,21 @@ CI over its budget on the extracted core
 
 The first clean-clone CI run with every bench of the macro on the extracted core, the model, the telegraph-trap estimator and the logic benches (commit b6a1deb) took 3.40 CPU-hours and 33 minutes on 8 cores, against 3 hours and 30 minutes. Its largest parts were the trim search (3183 s of ngspice over 60 samples), the load and count benches (2513 and 2141 s) and the supply bench (1419 s), and the fault runs added 6 minutes at the end, where the trim-weight fault reran the trim bench at five corners two at a time. The two configurations and the tests had also run side by side on all 8 cores at the start, which slowed every run there. Half of each trim-search sample was the two joint-rail runs at its chosen code, which move an offset by about 0.01 points, far inside the trim window, so the trim search and the supply bench, which takes only a code and a beat length from its search, now leave them out. The model's agreement at typical takes its offset from the rings-alone runs of its own search and runs its reference slew run beside the coupled run, so the bench and its sampler-clock fault take about half the time, and the core's configuration now runs on two cores beside the macro's. The clean-clone CI run of commit 4794d2c then took 2.54 CPU-hours and 24 minutes on 8 cores, with the trim search at 1532 s and the two slower faults at 581 and 206 s, and the run of commit 813f054, with the same figures, took 2.41 CPU-hours and 23 minutes.
 
+Offset spread on the first extraction
+-------------------------------------
+
+The first trim search on the extracted core, before the release stage was widened, read a sigma of 0.366% for the offset at code 1000 over the 30 samples at ss_cold, over the 0.35% row, against 0.295% on the schematic in the CI run of commit 2e16227. The kit's mismatch of a merged instance goes with its total area, as the schematic's ``mult`` does, so the merge is not the cause, but the extracted netlist draws every device's mismatch in another order, so the 30 samples differ from the schematic's and the figure carries a sampling error of about 13%. The cause was not separated further. With the widened release stage the same search reads 0.340% at ss_cold and 0.227% at ss_hot (trim search of ``signoff/kinbeat.toml`` at ss_cold, and the CI run of commit 813f054), so the row holds with little margin.
+
+Counter model copied from the RTL
+---------------------------------
+
+The first model of the counter's rules stepped every register of the RTL once a cycle, so the logic bench only compared the RTL with a copy of itself. It is now written from the rules the datasheet states (taken edges 16 or more periods after the previous edge of ``q``, counts between taken edges, a report three periods later, saturation at 255, the first interval after a release discarded), and it agrees with the RTL on the bench's 349 reports and on 20,150 further streams against the old copy. The hold-off fault still fails 94 of the 349 reports.
+
+Trim procedure never ran in CI
+------------------------------
+
+The model bench printed the count-only trim procedure at the slow corners, but its only row, the model's agreement, binds at typical, so signoff ran the bench at typical alone and the procedure's figures never appeared in a sign-off run (commit b6a1deb). Two rows of the project's own now hold the procedure at ss_cold and ss_hot: every one of the 30 parts between 0.8 and 1.2%, and none with a DUT slower than the reference.
+
 Telegraph levels split in the wrong place
 -----------------------------------------
 
