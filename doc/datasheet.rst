@@ -173,7 +173,7 @@ A trace is refused, with the rule that it breaks, when the file is missing or em
 Characteristics
 ---------------
 
-The figures are from one run of ``.ci/run`` on a clean clone of commit 813f054. The analog figures are from the extracted layout of the matched core, with the enable, headers, rail join, clock buffer and output clamps as schematics with junction areas and estimated wire loads, and with the counter's RTL co-simulated. The counter's slack is from its routed netlist. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
+The figures are from one run of ``.ci/run`` on a clean clone of commit 6eb6adc, which gave the same figures as an earlier run on commit 813f054. The analog figures are from the extracted layout of the matched core, with the enable, headers, rail join, clock buffer and output clamps as schematics with junction areas and estimated wire loads, and with the counter's RTL co-simulated. The counter's slack is from its routed netlist. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
 
 .. list-table::
    :header-rows: 1

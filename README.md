@@ -29,7 +29,7 @@ Between measurements the host keeps the macro in stress mode. The DUT ring then 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 813f054, at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. The macro's configuration (`signoff/kinbeat.toml`) ends in `SIGNOFF PASS`. Every analog figure is from the extracted layout of the matched core (capacitance-only, Magic's extraction with its parallel fingers merged), with the enable, headers, rail join, clock buffer and output clamps as schematics with junction areas and estimated wire loads, and the counter's own RTL co-simulated through d_cosim. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow, the model figures from `model/kinbeat.py`, and the logic figures from Icarus. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
+The figures below come from one run of `.ci/run` on a clean clone of commit 6eb6adc (an earlier run on commit 813f054 gave the same figures), at the five corners of the specification, with 30 fixed-seed mismatch samples at ss_cold and ss_hot. The macro's configuration (`signoff/kinbeat.toml`) ends in `SIGNOFF PASS`. Every analog figure is from the extracted layout of the matched core (capacitance-only, Magic's extraction with its parallel fingers merged), with the enable, headers, rail join, clock buffer and output clamps as schematics with junction areas and estimated wire loads, and the counter's own RTL co-simulated through d_cosim. The counter's slack is from its routed netlist through the kit's stock OpenROAD flow, the model figures from `model/kinbeat.py`, and the logic figures from Icarus. A free-running offset is taken from each ring running alone on the rail that both rings draw in measure mode.
 
 | row | limit | worst | at | netlist |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ make count    # at typical, the whole circuit wakes, counts, runs 1 us of stress
 make test     # installs the test packages and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 23 minutes on 8 cores and 2.41 CPU-hours in all, printed by CI, within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 25 minutes on 8 cores and 2.59 CPU-hours in all, printed by CI, within the plan's budget of 30 minutes and 3 CPU-hours. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
 
 ## Pins
 
