@@ -75,5 +75,6 @@ records: all
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=open_join -D step_ps=10 --corner ff_cold
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner ff_cold
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner tt
+	signoff sim records/kinbeat_records.toml rtn_spread --corner tt
 	signoff sim records/core_records.toml trim_extracted --corner ss_cold,ss_hot,tt,ff_cold,ff_hot
 	signoff sim records/kinbeat_extracted_records.toml count_extracted load_extracted --corner tt,ss_cold,ss_hot,ff_cold,ff_hot

@@ -1,5 +1,6 @@
 """RTN bench: one telegraph trap recovered from 60 s of model counts, and garbled traces refused."""
 
+import argparse
 import os
 import sys
 import zlib
@@ -65,7 +66,43 @@ def garbled_rejected():
     return rejected
 
 
+def spread(seeds):
+    """Mean and sigma of the recovery errors over the model's traces with seeds 0 to seeds - 1, and how
+    many traces miss each bound of the specification, since 60 s holds only about 150 capture and
+    emission cycles."""
+    errors = []
+    refused = 0
+    for seed in range(seeds):
+        time, counts = telegraph.trace(DURATION, OFFSET, AMPLITUDE, TAU_CAPTURE, TAU_EMISSION, seed)
+        try:
+            trap = rtn.estimate(time, counts, DURATION)
+        except rtn.Refused as error:
+            print(f"trace of seed {seed} refused, {error}")
+            refused += 1
+            continue
+        errors.append([100 * (trap.amplitude / AMPLITUDE - 1), 100 * (trap.tau_capture / TAU_CAPTURE - 1),
+                       100 * (trap.tau_emission / TAU_EMISSION - 1)])
+    if not errors:
+        raise measure.MeasurementError(f"every one of the {seeds} traces was refused")
+    errors = numpy.array(errors)
+
+    figures = [("spread_traces", seeds), ("spread_refused", refused)]
+    for column, (name, bound) in enumerate([("amplitude", 10), ("tau_capture", 25), ("tau_emission", 25)]):
+        figures += [(f"{name}_error_mean_pct", numpy.mean(errors[:, column])),
+                    (f"{name}_error_sigma_pct", numpy.std(errors[:, column], ddof=1)),
+                    (f"{name}_error_worst_pct", numpy.max(numpy.abs(errors[:, column]))),
+                    (f"{name}_missed", numpy.count_nonzero(numpy.abs(errors[:, column]) > bound))]
+    return figures
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=int, default=0,
+                        help="recover the traces of this many seeds and print the spread of the errors instead")
+    arguments = parser.parse_args()
+    if arguments.seeds > 0:
+        return spread(arguments.seeds)
+
     corner = measure.environment("SIGNOFF_CORNER")
     folder = measure.environment("SIGNOFF_DIR")
 

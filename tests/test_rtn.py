@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import sys
 
@@ -200,3 +201,19 @@ def test_garbled_case_refused(name, rule):
     with pytest.raises(rtn.Refused) as error:
         rtn.estimate_file(os.path.join(CASES, name), 0.3)
     assert error.value.rule == rule
+
+
+# spread over seeds, as the records run prints it
+def test_spread_over_seeds():
+    # the bench's file is loaded by its path, since its name is the model's estimator's too
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    spec = importlib.util.spec_from_file_location("rtn_bench", os.path.join(ROOT, "benches", "rtn.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    figures = dict(bench.spread(2))
+    assert figures["spread_traces"] == 2 and figures["spread_refused"] == 0
+    for name in ("amplitude", "tau_capture", "tau_emission"):
+        assert abs(figures[f"{name}_error_mean_pct"]) <= figures[f"{name}_error_worst_pct"]
+        assert figures[f"{name}_error_sigma_pct"] >= 0
+        assert figures[f"{name}_missed"] in (0, 1, 2)
+    assert figures["amplitude_error_worst_pct"] < 1
