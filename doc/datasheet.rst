@@ -324,4 +324,4 @@ The count does not carry the sign of the offset, so a DUT that ages past the ref
 
 Only the matched core is drawn. The enable, headers, rail join, clock buffer and output clamps are simulated as schematics with estimated wire loads, and the core's own sign-off holds its ring rows open for that reason, although the rings meet them on the extraction.
 
-The jitter and the injected ring noise are estimates from ``.noise`` of single stages at their switching points. The release stage of that estimate carries only its own gate and drain capacitance, not the bank and load on its node. The model's mismatch parts move every code's offset by the same amount, and the rtn bench's trace starts from a 1% offset with no ring jitter at every corner, where the corner sets only the seed. A reversed trace is refused only because its time column runs backwards, since a telegraph trace read backwards is as likely as the trace itself.
+The jitter and the injected ring noise are estimates from ``.noise`` of single stages at their switching points. The release stage of that estimate carries only its own gate and drain capacitance, not the bank and load on its node. The model's mismatch parts move every code's offset by the same amount, and the rtn bench's trace starts from a 1% offset with no ring jitter at every corner, where the corner sets only the seed. A reversed trace is refused only because its time column runs backwards, since a telegraph trace read backwards is as likely as the trace itself. Sixty seconds hold only about 150 capture and emission cycles of the specified trap, so each recovered time constant carries a statistical spread: over the model's traces of seeds 0 to 239 (the ``rtn_spread`` run of ``records/kinbeat_records.toml`` at tt, ``make records``, on commit f39f367; model) the capture and emission times came out 1.1% and -0.3% off on average with a sigma of 8.4% and 8.5%, and 2 and 1 of the 240 traces missed the 25% bound, while the amplitude stayed within 0.014%. The rtn bench's 21.4% at ss_cold is one such trace.
