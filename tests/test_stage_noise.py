@@ -1,11 +1,9 @@
-"""The noise stages of the beat bench and the model copy the ring's device sizes by hand; they must agree."""
-
 import os
 import re
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# noise stage device and the ring device whose size it copies
+# noise stage devices are copied from the ring by hand, so each must keep its original's sizes
 COPIES = {
     "xnoise_ln": "xn1",
     "xnoise_lp": "xp1",
