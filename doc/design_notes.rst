@@ -436,6 +436,62 @@ Each ring was released 13.2 to 42.7 ns after its rail reached 95% of ``avdd``.
 
 The count testbench was run at ff_rc_high_cold, the crossing with the fastest rings and the largest trim step. It took code 1000 at a free-running offset of 0.938% (beat ratio 106.59) and read 108 after the wake (1.41 counts, 0.34 us count time, first valid count 0.46 us after release) and 108 after 1 us of stress (1.41 counts, 0.51 us after stress fell), with the reference rail at most 0.034 mV during the stress.
 
+The same benches were run again at the same crossings on the merged extraction of the drawn core, with the widened release stage and the enable, headers and join as schematics (``ring_crossing``, ``trim_crossing``, ``idd_crossing`` and, at ff_rc_high_cold, ``count_crossing`` of ``records/kinbeat_extracted_records.toml``, on commit f695649). Every row still holds, and at each crossing the offsets of codes 0 to 15 bracket 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - DUT, reference (MHz)
+     - Largest step
+     - Code nearest 1%
+     - Wake peak
+     - Rail at release
+     - Power-down
+     - Rail difference
+   * - ff_1v6_hot
+     - 162.66, 161.46
+     - 0.220%
+     - 7 (0.926%)
+     - 10.2 mA
+     - 99.986%
+     - 199 nA
+     - 0.014 mV
+   * - ff_rc_high_cold
+     - 288.63, 285.98
+     - 0.273%
+     - 8 (0.930%)
+     - 14.3 mA
+     - 99.980%
+     - 4 nA
+     - 0.027 mV
+   * - ff_rc_high_hot
+     - 224.12, 222.22
+     - 0.249%
+     - 7 (1.074%)
+     - 17.1 mA
+     - 99.981%
+     - 314 nA
+     - 0.021 mV
+   * - ss_rc_low_cold
+     - 147.24, 146.15
+     - 0.222%
+     - 7 (0.931%)
+     - 10.8 mA
+     - 99.990%
+     - 0.3 nA
+     - 0.013 mV
+   * - ss_rc_low_hot
+     - 140.57, 139.52
+     - 0.225%
+     - 7 (0.943%)
+     - 13.6 mA
+     - 99.993%
+     - 12 nA
+     - 0.013 mV
+
+Each ring was released 13.2 to 42.6 ns after its rail reached 95% of ``avdd``. At ff_rc_high_cold the count bench took code 1000 at a free-running offset of 0.923% (beat ratio 108.35) and read 108 after the wake (0.35 counts, 0.39 us count time, first valid count 0.75 us after release) and 108 after 1 us of stress (0.64 us after stress fell), with the reference rail at most 0.040 mV during the stress and 0.02 counts of pulling.
+
 Ageing of the DUT ring alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
