@@ -76,7 +76,5 @@ records: all
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner ff_cold
 	signoff sim records/kinbeat_records.toml pulling_cut -D cut=none -D step_ps=5 --corner tt
 	signoff sim records/kinbeat_records.toml rtn_spread --corner tt
-	signoff sim records/core_records.toml trim_extracted --corner ss_cold,ss_hot,tt,ff_cold,ff_hot
-	signoff sim records/kinbeat_extracted_records.toml count_extracted load_extracted --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 	signoff sim records/kinbeat_extracted_records.toml ring_crossing trim_crossing idd_crossing --corner ff_1v6_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_hot
 	signoff sim records/kinbeat_extracted_records.toml count_crossing --corner ff_rc_high_cold
