@@ -44,7 +44,7 @@ When ``en`` rises, ``vdut`` is charged first through a 200 um precharge switch o
 
 When ``stress`` rises, the reference header opens, the join opens and the reference ring stops within a few ns, and the discharge switch takes ``vref`` to ``avss``. The DUT ring keeps running at its own frequency, so its devices see the switching stress of logic in use, while the reference ring, the sampler and the clock buffer see no bias. Both tap buffers are held low while the reference is stopped, so no DUT signal drives the unpowered ``vref``. When ``stress`` falls, ``vref`` is charged, the join closes and the reference ring starts at an arbitrary phase of the running DUT ring.
 
-The counter resynchronises ``q`` on ``ref_clk`` and takes a rising edge of ``q`` only when the previous edge of ``q``, either way, lies 16 or more periods before it. Bubbles near both transitions, where the two ring edges lie within the sampler's window, are therefore never taken. A count is the number of ``ref_clk`` periods between two taken edges. The interval from the release of the counter to the first taken edge is discarded, so the first valid count is at most two beats and a hold-off after the release, both after power-down and after stress. ``count`` is updated three ``ref_clk`` periods after the taken edge that ends it, and ``valid`` is high for that one period.
+The counter resynchronises ``q`` on ``ref_clk`` and takes a rising edge of ``q`` only when the previous edge of ``q``, either way, lies 16 or more periods before it. Bubbles near both transitions, where the two ring edges lie within the sampler's window, are therefore never taken. A count is the number of ``ref_clk`` periods between two taken edges. The interval from the release of the counter to the first taken edge is discarded, so the first valid count ends at the second taken edge after the release, both after power-down and after stress. ``count`` is updated three ``ref_clk`` periods after the taken edge that ends it, and ``valid`` is high for that one period.
 
 If 255 periods pass without a taken edge, 255 is reported, again every 255 periods while no edge comes. The next taken edge after a 255 report only starts a new count, so a long beat never yields a short count.
 
@@ -53,7 +53,9 @@ If 255 periods pass without a taken edge, 255 is reported, again every 255 perio
 Use by a host
 -------------
 
-The host keeps the macro in stress mode, with ``en`` and ``stress`` high, for as long as it wants the DUT ring to age. To measure, it drops ``stress``, waits for the first ``valid`` pulse (at most 2.5 us) and takes one or more counts, then raises ``stress`` again. The count stays on ``count`` through the stress, so it can be read at any time. The measure windows should be short against the stress time, a few microseconds now and then, because the reference ring ages while it runs. ``en`` low powers the macro down and clears ``count``.
+The host keeps the macro in stress mode, with ``en`` and ``stress`` high, for as long as it wants the DUT ring to age. To measure, it drops ``stress``, waits for the first ``valid`` pulse and takes one or more counts, then raises ``stress`` again. The count stays on ``count`` through the stress, so it can be read at any time. The measure windows should be short against the stress time, a few microseconds now and then, because the reference ring ages while it runs. ``en`` low powers the macro down and clears ``count``.
+
+The first ``valid`` pulse comes once the rails have charged and the reference ring has run for up to two beats and 21 periods (Timing of count and valid). At the trimmed offset with ``tload`` low it came within the specified 2.5 us at every corner, at most 1.60 us after power-down and 1.28 us after stress (ss_hot, in the run of the characteristics). A count that has risen with ageing, or the count with ``tload`` high in the trim procedure and self-test, lengthens the beat and therefore the wait, up to 531 periods (3.8 us at the slowest corner's 7.2 ns period) besides the charge of the rails. A host that gives up sooner loses the counts of the parts that have aged most.
 
 Pins
 ----
@@ -90,7 +92,9 @@ Pins
      - one ``ref_clk`` period high when ``count`` is updated
    * - ref_clk
      - output
-     - buffered reference ring, for a host that captures ``count``, low outside measure mode
+     - buffered reference ring, for a host that captures ``count``, low outside measure mode, driven from ``avdd`` and sized for 30 fF in all, the counter's clock input included
+
+The output clamps drive ``q`` into the counter and ``ref_clk`` into the counter and the host, and the clamp of ``q`` is sized for the same load as that of ``ref_clk``. The benches load ``ref_clk`` with 20 fF and ``q`` with 10 fF for the counter's inputs and their wiring. Each femtofarad on ``ref_clk`` adds ``avdd`` times the reference frequency to the analog supply current, about 0.37 uA at typical, so about 100 fF more would spend the margin of the active current at typical. A host that loads ``ref_clk`` with more than the remaining 10 fF should buffer it on its own supply.
 
 Timing of count and valid
 -------------------------
@@ -113,7 +117,7 @@ Timing of count and valid
    * - ``valid`` when ``stress`` rises
      - low at once, asynchronously
    * - first ``valid`` after the reference ring's release (power-down or stress)
-     - at most two beats and a hold-off of 16 periods
+     - at most two beats and 21 periods for a clean ``q`` (2 periods of release synchroniser, the 16-period hold-off and 3 periods to ``valid``), never more than 531 periods
    * - ``ref_clk`` period
      - 3.5 to 7.2 ns over the corners (reference ring at 138.9 to 287.4 MHz)
 
@@ -210,7 +214,7 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 6eb6adc, 
      - 0.0007 points
      - at most 0.0059 points
      - at most 0.03 points
-   * - First valid count less free-running beat ratio
+   * - First valid count less free-running beat ratio, one run a corner
      - 0.50 counts
      - 0.02 to 0.57 counts
      - at most 2 counts
@@ -218,15 +222,15 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 6eb6adc, 
      - 0.48 us
      - 0.37 to 0.84 us
      - at most 1 us (slow corners)
-   * - Power-down release to first valid count
+   * - Power-down release to first valid count, code nearest 1%, ``tload`` low
      - 0.89 us
      - 0.69 to 1.60 us
      - at most 2.5 us
-   * - Stress falling to first valid count
+   * - Stress falling to first valid count, code nearest 1%, ``tload`` low
      - 0.78 us
      - 0.67 to 1.28 us
      - at most 2.5 us
-   * - First valid count after stress less free-running beat ratio
+   * - First valid count after stress less free-running beat ratio, one run a corner
      - 0.50 counts
      - 0.02 to 0.57 counts
      - at most 2 counts
@@ -254,7 +258,7 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 6eb6adc, 
      - 0.017 mV
      - 0.014 to 0.024 mV
      - at most 0.03 mV
-   * - Analog supply current, measure mode
+   * - Analog supply current, measure mode, 20 fF on ``ref_clk`` and 10 fF on ``q``
      - 0.760 mA
      - 0.46 to 1.15 mA
      - at most 0.8 mA at typical
@@ -270,6 +274,8 @@ The figures are from one run of ``.ci/run`` on a clean clone of commit 6eb6adc, 
      - 0.022 points
      - 0 to 0.037 points
      - 0.02 points (stretch, not met)
+
+A count is a whole number of reference periods between two taken edges, so a single count reads the beat ratio rounded down or up by the phase of the beat against the reference edges. By that phase alone it can lie up to one count from the ratio of the running rings, and the pulling row gives how far that ratio lies from the free-running one. The two count rows give one run a corner, each at the phase that its wake happened to give.
 
 Four consecutive counts at typical with ring jitter injected read 96, 95, 96 and 95 against a free-running beat ratio of 95.72, a worst error of 0.72 counts against the limit of 2. The injected densities are 1.49 (light stage) and 1.45 (release stage) times 4kT gm of the stage.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below is a case that failed on the plan as first written, with the fix that the design now carries and the bench or test that covers it. A later reading of the plan added cases R12 to R15, and a reading of the stress-mode plan, with short simulations of a ring behind a resistor and of the header, added R16 to R20. Runs of the landed stress mode, the count bench at every corner and its crossings and the counter through the kit's stock flow, added R21 and R22. Status says whether the covering test exists in the project now or is still to come.
+The plan was read against the specification by reviewers who had no part in it. Each finding below is a case that failed on the plan as first written, with the fix that the design now carries and the bench or test that covers it. A later reading of the plan added cases R12 to R15, and a reading of the stress-mode plan, with short simulations of a ring behind a resistor and of the header, added R16 to R20. Runs of the landed stress mode, the count bench at every corner and its crossings and the counter through the kit's stock flow, added R21 and R22. A reading of the datasheet against the counter's RTL added R23. Status says whether the covering test exists in the project now or is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was read against the specification by reviewers who had no part in it. 
      - medium
      - Every compare, carry and load select of the counter is registered a cycle ahead, so at most two cells lie between flip-flops, with the behaviour at its pins unchanged.
      - ``flow`` bench (setup and hold slack at the slow and fast corners, route violations, period and derate), the 25 directed cases and the bridge test. Exists.
+   * - R23
+     - The datasheet gave the host a 2.5 us wait that a raised count exceeds, one run's phase as count accuracy, and no load on ``ref_clk``.
+     - low
+     - Wait, phase and 30 fF load stated.
+     - Datasheet and README. No bench.
 
 Layout
 ------

@@ -40,11 +40,11 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 6eb6
 | known-load shift | 0.2 to 0.3 points | 0.231 to 0.273 | ss_cold, ff_cold | extracted core |
 | known-load accuracy | at most 0.03 points | 0.0059 | ff_cold | extracted core |
 | count time at 1% | at most 1 us | 0.839 us | ss_hot | extracted core |
-| first valid count less the free-running beat ratio | at most 2 counts | 0.57 (91 against 91.57) | ss_cold | extracted core |
+| first valid count less the free-running beat ratio, one run a corner | at most 2 counts | 0.57 (91 against 91.57) | ss_cold | extracted core |
 | four counts at typical with injected jitter | at most 2 counts | 0.72 (counts 96, 95, 96, 95 against 95.72) | tt | extracted core |
-| power-down release to first valid count | at most 2.5 us | 1.60 us | ss_hot | extracted core |
+| power-down release to first valid count, code nearest 1%, `tload` low | at most 2.5 us | 1.60 us | ss_hot | extracted core |
 | power-down current | at most 500 nA | 314 nA | ff_hot | extracted core |
-| active current at typical | at most 0.8 mA | 0.760 mA | tt | extracted core |
+| active current at typical, 20 fF on `ref_clk` and 10 fF on `q` | at most 0.8 mA | 0.760 mA | tt | extracted core |
 | offset moved by a 100 mV supply step (stretch) | at most 0.02 points | 0.037 | ss_cold | extracted core, not met, gates nothing |
 | model count less transistor count at 1% | at most 2 counts | 1 (96 against 95) | tt | model and extracted core |
 | telegraph trap amplitude recovered | within 10% | 0.006% | ff_cold | model |
@@ -64,12 +64,14 @@ Rows of the project's own, at every corner unless stated:
 | sigma of the free-running offset at code 1000, 30 samples (slow corners) | at most 0.35% | 0.340% | ss_cold |
 | count-only trim on 30 mismatch parts of the model (slow corners) | all between 0.8 and 1.2%, none slower | 30 of 30, 0.896 to 1.123%, none slower | ss_hot |
 | reference rail over the last half of 1 us of stress | at most 50 mV | 0.12 mV | ff_hot |
-| stress falling to the first valid count | at most 2.5 us | 1.28 us | ss_hot |
-| first valid count after stress less the beat ratio | at most 2 counts | 0.57 (91 against 91.57) | ss_cold |
+| stress falling to the first valid count, code nearest 1%, `tload` low | at most 2.5 us | 1.28 us | ss_hot |
+| first valid count after stress less the beat ratio, one run a corner | at most 2 counts | 0.57 (91 against 91.57) | ss_cold |
 | pulling: count from the coupled run's mean tap periods less the count from the free-running offset | at most 0.5 counts | 0.12 | ff_cold |
 | peak avdd current at wake | at most 40 mA | 20.7 mA | tt |
 | lower rail at its ring's release | at least 95% of avdd | 99.98% | ff_cold |
 | mean vdut less vref in measure mode | at most 0.03 mV | 0.024 mV | ff_cold |
+
+A count is a whole number of reference periods, so a single count can lie up to one count from the beat ratio of the running rings by the phase of the beat against the reference edges. The count rows give one run a corner, each at the phase that its wake gave. The first valid count comes up to two beats and 21 `ref_clk` periods after the reference ring starts, so a count that has risen with ageing, or the count with `tload` high, takes longer than the 2.5 us rows, up to 531 periods (3.8 us at the slowest corner) besides the charge of the rails. The datasheet's section Use by a host gives the wait.
 
 Three planted faults are caught in the same run: a trim bank whose bit 1 is drawn as one unit (trim step), the sampler's clock taken from the DUT tap (model agreement) and a hold-off of 15 periods (logic bench). In the core's own configuration (`signoff/core.toml`) the drawn core passes DRC in both decks and LVS, the layout fault (a missing via to a MIM top plate) is caught, and its rings run at the frequencies above. That configuration ends in `SIGNOFF OPEN`, because signoff holds its two ring rows open while the enable, headers and join of the ring bench have no layout. The specification draws only the matched core, so these two rows stand in `signoff/pending` with reasons that start with 'tool:'.
 
@@ -98,7 +100,9 @@ make test     # installs the test packages and runs the project's own tests
 | tload | input | 1 switches the known load onto the DUT ring (self-test), 0 in use |
 | count[7:0] | output | last valid count, held until the next one and through stress, 0 after power-down |
 | valid | output | one `ref_clk` period high when `count` is updated |
-| ref_clk | output | buffered reference ring, for a host that captures `count`; low outside measure mode |
+| ref_clk | output | buffered reference ring, for a host that captures `count`; low outside measure mode, driven from `avdd` and sized for 30 fF in all, the counter's clock input included |
+
+The benches load `ref_clk` with 20 fF and `q` with 10 fF for the counter's inputs and their wiring, and the clamp that drives `q` into the counter is sized for the same load as that of `ref_clk`. Each femtofarad on `ref_clk` adds `avdd` times the reference frequency to the analog supply current, about 0.37 uA at typical, so a host that adds more than 10 fF should buffer it on its own supply.
 
 ## Layout of the project
 
