@@ -123,10 +123,10 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Every compare, carry and load select of the counter is registered a cycle ahead, so at most two cells lie between flip-flops, with the behaviour at its pins unchanged.
      - ``flow`` bench (setup and hold slack at the slow and fast corners, route violations, period and derate), the 25 directed cases and the bridge test. Exists.
    * - R23
-     - The datasheet gave the host a 2.5 us wait that a raised count exceeds, one run's phase as count accuracy, and no load on ``ref_clk``.
+     - The datasheet gave a 2.5 us wait that a raised count exceeds, one run's phase as accuracy, and no ``ref_clk`` load.
      - low
-     - Wait, phase and 30 fF load stated.
-     - Datasheet and README. No bench.
+     - Wait rule, phase and 30 fF stated.
+     - ``idd`` and ``count`` benches. Wait bound from the RTL alone.
 
 Layout
 ------
