@@ -319,7 +319,7 @@ Magic writes every finger of a multi-finger transistor and every MIM unit as its
 CI over its budget on the extracted core
 ----------------------------------------
 
-The first clean-clone CI run with every bench of the macro on the extracted core, the model, the telegraph-trap estimator and the logic benches (commit b6a1deb) took 3.40 CPU-hours and 33 minutes on 8 cores, against 3 hours and 30 minutes. Its largest parts were the trim search (3183 s of ngspice over 60 samples), the load and count benches (2513 and 2141 s) and the supply bench (1419 s), and the fault runs added 6 minutes at the end, where the trim-weight fault reran the trim bench at five corners two at a time. The two configurations and the tests had also run side by side on all 8 cores at the start, which slowed every run there. Half of each trim-search sample was the two joint-rail runs at its chosen code, which move an offset by about 0.01 points, far inside the trim window, so the trim search and the supply bench, which takes only a code and a beat length from its search, now leave them out. The model's agreement at typical takes its offset from the rings-alone runs of its own search and runs its reference slew run beside the coupled run, so the bench and its sampler-clock fault take about half the time, and the core's configuration now runs on two cores beside the macro's. The clean-clone CI run of commit 4794d2c then took 2.54 CPU-hours and 24 minutes on 8 cores, with the trim search at 1532 s and the two slower faults at 581 and 206 s, the run of commit 813f054, with the same figures, took 2.41 CPU-hours and 23 minutes, and the run of commit 6eb6adc, again with the same figures, 2.59 CPU-hours and 25 minutes. The run of commit 6eb6adc was repeated on a clean clone held to two cores with ``taskset -c 0,1``, where the core's configuration, the macro's and the tests share the two cores. It passed with the same figures in 79 minutes and 2.50 CPU-hours, and its longest single bench run, the load bench at ss_cold, took 9.4 minutes against its 90-minute time-out. The clean-clone run of commit e6e632a, after a records run, a test and documents were added, gave the same figures with 157 tests in 2.65 CPU-hours and 26 minutes on 8 cores. The run of commit 9ac2f0d, which changed only the records target, gave the same figures again but took 3.01 CPU-hours and 29 minutes, with most benches 12 to 24% slower in ngspice time than in the run of 6eb6adc. The five runs of these benches thus spread from 2.41 to 3.01 CPU-hours on this machine, and the budget has no margin. The coupled runs of the load, count and supply benches, 55% of that run's CPU time, are where a cut of about 15% must come from.
+The first clean-clone CI run with every bench of the macro on the extracted core, the model, the telegraph-trap estimator and the logic benches (commit b6a1deb) took 3.40 CPU-hours and 33 minutes on 8 cores, against 3 hours and 30 minutes. Its largest parts were the trim search (3183 s of ngspice over 60 samples), the load and count benches (2513 and 2141 s) and the supply bench (1419 s), and the fault runs added 6 minutes at the end, where the trim-weight fault reran the trim bench at five corners two at a time. The two configurations and the tests had also run side by side on all 8 cores at the start, which slowed every run there. Half of each trim-search sample was the two joint-rail runs at its chosen code, which move an offset by about 0.01 points, far inside the trim window, so the trim search and the supply bench, which takes only a code and a beat length from its search, now leave them out. The model's agreement at typical takes its offset from the rings-alone runs of its own search and runs its reference slew run beside the coupled run, so the bench and its sampler-clock fault take about half the time, and the core's configuration now runs on two cores beside the macro's. The clean-clone CI run of commit 4794d2c then took 2.54 CPU-hours and 24 minutes on 8 cores, with the trim search at 1532 s and the two slower faults at 581 and 206 s, the run of commit 813f054, with the same figures, took 2.41 CPU-hours and 23 minutes, and the run of commit 6eb6adc, again with the same figures, 2.59 CPU-hours and 25 minutes. The run of commit 6eb6adc was repeated on a clean clone held to two cores with ``taskset -c 0,1``, where the core's configuration, the macro's and the tests share the two cores. It passed with the same figures in 79 minutes and 2.50 CPU-hours, and its longest single bench run, the load bench at ss_cold, took 9.4 minutes against its 90-minute time-out. The clean-clone run of commit e6e632a, after a records run, a test and documents were added, gave the same figures with 157 tests in 2.65 CPU-hours and 26 minutes on 8 cores. The run of commit 9ac2f0d, which changed only the records target, gave the same figures again but took 3.01 CPU-hours and 29 minutes, with most benches 12 to 24% slower in ngspice time than in the run of 6eb6adc. After changes to documents alone, the runs of commits 30b50b1 and 1183468 gave the same figures in 2.93 CPU-hours and 28 minutes and in 3.28 CPU-hours and 31 minutes, with the count, load and supply benches at 1917, 2496 and 1070 s of ngspice in the first and 2322, 2749 and 1579 s in the second. The seven runs of these benches thus spread from 2.41 to 3.28 CPU-hours on this machine, and the budget is missed. The coupled runs of the load, count and supply benches, 56% of the CPU time of the run of 1183468, are where a cut of about a third must come from, so that the slowest run stays about 10% under the budget.
 
 Offset spread on the first extraction
 -------------------------------------

@@ -86,7 +86,7 @@ make count    # at typical, the whole circuit wakes, counts, runs 1 us of stress
 make test     # installs the test packages and runs the project's own tests
 ```
 
-`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 25 minutes on 8 cores and 2.59 CPU-hours in all, printed by CI, within the plan's budget of 30 minutes and 3 CPU-hours. The same commit's `.ci/run`, run on a clean clone held to two cores (`taskset -c 0,1`, so `nproc` gave 2), passed with the same figures in 79 minutes and 2.50 CPU-hours. A later clean-clone run on 8 cores (commit 9ac2f0d, same benches and figures) took 3.01 CPU-hours and 29 minutes, with most benches 12 to 24% slower in ngspice time, so the budget holds no margin on this machine; that run is listed as unmet in `signoff/pending`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
+`make signoff` runs the whole sign-off (`signoff run signoff/kinbeat.toml`) at all five corners with mismatch, and `signoff run signoff/core.toml` runs the matched core's own configuration. That CI run took 25 minutes on 8 cores and 2.59 CPU-hours in all, printed by CI, within the plan's budget of 30 minutes and 3 CPU-hours. The same commit's `.ci/run`, run on a clean clone held to two cores (`taskset -c 0,1`, so `nproc` gave 2), passed with the same figures in 79 minutes and 2.50 CPU-hours. Later clean-clone runs on 8 cores with the same benches and figures took 3.01 CPU-hours and 29 minutes (commit 9ac2f0d), 2.93 CPU-hours and 28 minutes (commit 30b50b1) and 3.28 CPU-hours and 31 minutes (commit 1183468), with most benches slower in ngspice time than in the run of 6eb6adc. The budget is therefore not met on this machine, and it is listed as unmet in `signoff/pending`. CI (`.ci/run`) builds everything, runs the tests and the whole sign-off, and prints the open items of `signoff/pending`.
 
 ## Pins
 
